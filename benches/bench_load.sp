@@ -1,0 +1,13 @@
+* Ring-driven bench load
+.subckt bench_load IN VOUT VSS csc=1 lsc=1
+
+* Switched capacitance
+* 5 pF MIM capacitor, charged once per ring cycle
+XMP_sw switched IN VOUT VOUT sg13_lv_pmos w={20u*csc} l=0.13u ng=1 ad={20u*csc*0.34e-6} as={20u*csc*0.34e-6} pd={2*(20u*csc+0.34e-6)} ps={2*(20u*csc+0.34e-6)} m=1 ; full swing within a quarter period at 0.50 V
+XMN_sw switched IN VSS VSS sg13_lv_nmos w={10u*csc} l=0.13u ng=1 ad={10u*csc*0.34e-6} as={10u*csc*0.34e-6} pd={2*(10u*csc+0.34e-6)} ps={2*(10u*csc+0.34e-6)} m=1 ; matches the PMOS current
+XC_sw switched VSS cap_cmim w={58u*csc} l=58u
+
+* Leakage block
+* Leakage per um grows with finger width in the lv model, so the block is scaled by the count of 10 um fingers.
+XMN_leak VOUT VSS VSS VSS sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u m={2200*lsc} ; 11 uA at 0.50 V typical, minimum energy at 500 mV
+.ends bench_load

@@ -1,0 +1,37 @@
+* rovmep board parts
+
+* Coil, output capacitor and LX pad
+* Probe the coil current as i(v.XNAME.vcoil), positive from LX into VOUT.
+.subckt board LX VOUT
+* pad and ESD diode capacitance of LX, with the board trace
+Cpad LX 0 0.8p
+* 4.7 uH, 0.98 ohm series gives Q of 30 at 1 MHz
+vcoil LX coil_a 0
+Lcoil coil_a coil_b 4.7u
+Rcoil coil_b VOUT 0.98
+* winding capacitance, self-resonance near 70 MHz
+Cwind LX VOUT 1.1p
+* 47 nF X7R behind its ESR
+* Its 0.4 nH mounting inductance is left out: with 47 nF it rings at 37 MHz on every
+* kick of VOUT, which multiplied the timepoints of the whole-circuit benches by four.
+Rcout VOUT cout_a 15m
+Cout cout_a 0 47n
+.ends board
+
+* Supply rail from the board
+* Source resistance of the storage element, a 1 uF board capacitor, and the trace and
+* bond wire to the pin. The pin node carries no large capacitor of its own: a microfarad
+* straight on a node that a switch pulls made the transient stop with 'timestep too small'.
+.subckt rail SRC PIN rsrc=0.5
+Rsrc SRC board {rsrc}
+Cdec board 0 1u
+Rtrace board PIN 0.1
+Cpad PIN 0 2p
+.ends rail
+
+* Quiet reference from the platform
+* 0.6 V reference with 2 kohm output resistance and 100 nF at the pin.
+.subckt refsrc SRC PIN
+Rref SRC PIN 2k
+Cref PIN 0 100n
+.ends refsrc

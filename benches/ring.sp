@@ -1,0 +1,39 @@
+* Replica ring period at 0.44 V
+* Ring on a 0.44 V bench supply, enabled through a kit buffer, loaded by the level shifter and the bench-load inverter
+.include bench_load.sp
+
+* Supplies
+Vlogic logic_source 0 {vdd}
+Rlogic logic_source logic 2
+Vsupply vout_source 0 0.44
+Rsupply vout_source vout 10
+
+* Enables through kit buffers
+Venable enable_source 0 pwl(0 0 20n 0 21.5n {vdd})
+Renable enable_source enable_in 100
+Xbuffer_ring ring_en enable_in logic 0 sg13g2_buf_1
+Xbuffer_shift shift_en enable_in logic 0 sg13g2_buf_1
+
+* Ring and its loads
+Xring ring_en ring_out vout 0 ring
+Xshifter ring_out shift_en clk_dig vout logic 0 level_shifter
+Xload ring_out vout 0 bench_load csc=1 lsc=1
+Xclock_pin clock_buffered clk_dig logic 0 sg13g2_buf_1
+
+* Run length
+* The slow corner ring is about eight times slower, so its run is stretched from the corner's VDD.
+.csparam run_length = {vdd < 1.15 ? 16e-6 : 2.5e-6}
+
+.control
+set num_threads=1
+save v(ring_out)
+let step = run_length/300
+tran $&step $&run_length
+
+* Two whole periods after the first
+meas tran tfirst when v(ring_out)=0.22 rise=2
+meas tran tlast when v(ring_out)=0.22 rise=4
+let period_us = 1e6*(tlast - tfirst)/2
+print period_us
+.endc
+.end

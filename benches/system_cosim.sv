@@ -1,0 +1,24 @@
+// rovmep logic with the tester, for ngspice d_cosim
+`timescale 1ns / 1ps
+module rovmep_system_cosim (
+    input  logic [8:0] din,
+    output logic [9:0] dout
+);
+    logic [6:0] logic_out;
+    logic       window, shift, done;
+
+    // Icarus hosts one design in each ngspice run, so the tester shares the logic's image
+    rovmep_tester tester (
+        .clk_buck (din[8]),
+        .lock     (logic_out[0]),
+        .shift    (shift),
+        .done     (done)
+    );
+
+    rovmep_cosim logic_image (
+        .din  ({din, shift}),
+        .dout ({logic_out, window})
+    );
+
+    assign dout = {logic_out, window, shift, done};
+endmodule

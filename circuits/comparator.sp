@@ -1,0 +1,75 @@
+* Strong-arm comparator
+.subckt comparator CLK INP INN FIRE DEC VDD VSS
+
+* Clock buffer
+* clock_n is high in reset and low in evaluation
+* drives tail and four reset gates
+XMclk_p clock_n CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XMclk_n clock_n CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
+Cw_clock clock_n VSS 3f ; wire estimate
+
+* Tail switch
+* Long and narrow, so the tail rises only to the integration level before the decision.
+* A strong tail lifts the well and gate charge of the input pair and kicks INP by 15 mV.
+XMtail tail clock_n VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+
+* Input pair
+* The well is tied to the tail, so the threshold has no body effect at 0.58 V common mode.
+* 4 um2 each for 2.5 mV offset sigma at fast
+XMin_n fire_drain INN tail tail sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XMin_p hold_drain INP tail tail sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+Cw_inp INP VSS 2f ; wire estimate
+Cw_inn INN VSS 2f ; wire estimate
+
+* Kickback compensation
+* INP sits on the DAC's own decoupling while INN sits on the 47 nF output, so only INP moves.
+* The falling clock_n pulls INP down by about the charge the rising tail pushes up before the decision.
+Xkick_comp INP clock_n cap_cmim w=2.1u l=2.1u ; 7 fF, nulls the typical kick
+
+* Regenerative latch
+* 1 um2 each, latch offset divided by the input pair gain, output swing sets the power
+XMlatch_pf fire_out hold_out fire_drain VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XMlatch_ph hold_out fire_out hold_drain VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XMlatch_nf fire_out hold_out VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XMlatch_nh hold_out fire_out VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+Cw_fire_out fire_out VSS 1f ; wire estimate
+Cw_hold_out hold_out VSS 1f ; wire estimate
+
+* Reset switches
+* minimum size, leakage only during evaluation
+XMrst_fd fire_drain clock_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMrst_hd hold_drain clock_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMrst_fo fire_out clock_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMrst_ho hold_out clock_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+
+* Output inverters
+* equal loads on both latch outputs keep the offset balanced
+XMset_p set_n fire_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMset_n set_n fire_out VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+XMreset_p reset_n hold_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMreset_n reset_n hold_out VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+
+* FIRE driver
+* one-shot input and wire, about 20 fF
+XMfire_p FIRE set_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
+XMfire_n FIRE set_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+Cw_fire FIRE VSS 5f ; wire estimate
+
+* SR latch
+* NAND pair, set_n and reset_n are both high in reset, so the decision holds
+XMsr_qp1 latch_q set_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMsr_qp2 latch_q latch_qn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMsr_qn1 latch_q set_n sr_q_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMsr_qn2 sr_q_mid latch_qn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMsr_np1 latch_qn reset_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMsr_np2 latch_qn latch_q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMsr_nn1 latch_qn reset_n sr_qn_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMsr_nn2 sr_qn_mid latch_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+
+* DEC driver
+* logic input and wire, about 15 fF
+XMdec_p DEC latch_qn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
+XMdec_n DEC latch_qn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+Cw_dec DEC VSS 5f ; wire estimate
+
+.ends comparator

@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan, and who worked concrete cases through it. This table
+keeps each fault they could show, the fix that went into the plan, and the bench
+or run that covers it now. A row whose test is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow (1.08 V, 0 C, code 4) the DAC tree gates see about 0.56 V of
+       drive, so the tree is 0.5 to 2 Mohm, and comparator kickback on the
+       reference moves regulation by tens of mV.
+     - Serious
+     - Long-channel tree devices sized for 100 kohm or less at slow, 0.58 V;
+       2 pF of cap_cmim on the tree output; kickback taken as Q/C from a
+       comparator run.
+     - Row ``dac_tree`` (bench ``dac``) at every corner; ``vout_codes_corners``
+       at slow; the offset bench prints the kickback charge.
+   * - R2
+     - The model would take the one-shot's T_HS, but the switch conducts for
+       longer, and energy goes as the square of that time (up to 21 % off).
+     - Serious
+     - The model takes the effective on-time L I_pk/(VIN - VOUT) from a
+       power_stage run driven by oneshot_hs.
+     - Row ``stage_on_time`` prints the effective on-time at every corner. The
+       model and ``model_epulse`` are not built yet (pending).
+   * - R3
+     - A fixed LS_CODE reverses the coil current at 580 mV and 1.5 V, so
+       adjacent codes differ by 4.1 % in energy per pulse.
+     - Serious
+     - The search and the epulse bench use the tracking code; E_pulse is
+       integrated until the coil current returns to zero.
+     - Row ``epulse_step`` at every corner with the tracking code. The
+       datasheet table of both codes against VIN is not built yet (pending).
+   * - R4
+     - The switch node rings with the coil for microseconds after LS turns
+       off, so the next pulse starts from up to 0.3 mA.
+     - Serious
+     - A damping switch (sg13_hv with rppd, about 1 kohm) from LX to VOUT,
+       closed from LS turn-off to the next HS command.
+     - Row ``stage_restart_current`` (bench ``stage``); ``epulse_step``.
+   * - R5
+     - A window can open before VOUT is in regulation, where the ring and
+       shifter barely run, and the handshake then hangs.
+     - Serious
+     - A window opens only after one no-fire decision at the new code and 4
+       more pulses; four-phase handshake; an unacknowledged window is dropped
+       after 4096 CLK_BUCK cycles and retried, with LOCK low.
+     - Rows ``system_startup`` and ``system_count`` from an empty output at
+       every corner. The logic bench cases (a step up, CLK_DIG stopped) are not
+       built yet (pending).
+   * - R6
+     - An sg13_hv drive chain on VDD leaves about 6 ns of body-diode
+       conduction at slow, and efficiency falls to about 58 %.
+     - Serious
+     - HS-off sense and LS driver chain in sg13_lv after an sg13_hv input
+       stage; break-before-make on the HS gate itself.
+     - Row ``stage_dead_time`` at every corner; ``efficiency`` at slow.
+   * - R7
+     - Quiescent power read over 1 ms depends on whether a refresh pulse falls
+       in it, and an unaligned efficiency window is off by about 3 points.
+     - Serious
+     - Efficiency over a window from one pulse to the Nth; quiescent power as
+       whole idle clock cycles plus the refresh term, both printed.
+     - Rows ``efficiency`` and ``quiescent``.
+   * - R8
+     - The transistor search, the system bench, slow offset ramps and the
+       faults would take 150 to 250 CPU-minutes.
+     - Serious
+     - Search from the settled 580 mV point; a ring of few stages; offset by
+       bisection; faults on block benches; a measured CPU table.
+     - The CPU table in ``cpu_time.rst`` and the CI wall time.
+   * - R9
+     - A TCODE step inside a test-mode window stops pulses while the ring
+       counts, so the count is 19 % high and LOCK rises on it.
+     - Moderate
+     - TCODE changes and TEST entry abort the window and clear LOCK; TCODE is
+       taken once stable for two cycles; WIN4 is latched at window open.
+     - In the logic (``rtl/rovmep_test.sv``, ``rtl/rovmep_window.sv``). The
+       logic bench cases are not built yet (pending).
+   * - R10
+     - With rppd and cap_cmim the fast corner still gives T_HS near 16 ns, so
+       efficiency at fast is only 71 to 72 %.
+     - Moderate
+     - One-shot timing from rppd and cap_cmim; switches sized at fast.
+     - Row ``efficiency`` at fast.
+   * - R11
+     - Small comparator devices give 4.4 mV offset sigma at fast and 0.44 V.
+     - Moderate
+     - Input pair about 4 um2 and latch devices sized for about 2.5 mV; the
+       comparator's 200 nW carried in the quiescent budget.
+     - Row ``comparator_offset`` at fast; ``quiescent``.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found four more cases. Nothing
+was simulated for them at the time; each was checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A thin-oxide HS-off sense gate on the HS gate sees VIN (up to 2.5 V)
+       for the life of the part.
+     - Serious
+     - Every device whose terminals reach VIN or the HS gate is sg13_hv,
+       including the sense input, which is an sg13_hv inverter on VDD ahead of
+       the sg13_lv chain.
+     - ``circuits/power_stage.sp`` (read for device types); dead time on
+       ``stage_dead_time``.
+   * - S2
+     - RING_OUT was offered to the core as its clock, but it stops while the
+       search is locked, for about 65 ms at a time.
+     - Moderate
+     - RING_OUT is defined as a gated measurement clock that runs only while
+       RING_EN is high; the core needs its own continuous clock on VOUT.
+     - Pin table of the README.
+   * - S3
+     - With VIN present and VDD down, the level-up shifter's state is
+       undefined, and the HS switch may connect VIN to VOUT.
+     - Serious
+     - A long sg13_hv pull-down on VIN holds the shifter, and so the HS gate,
+       in the off state until VDD drives it.
+     - Row ``powerup_vout`` (bench ``powerup``: VDD ramped up and down with VIN
+       present, VOUT must stay below 100 mV).
+   * - S4
+     - LOCK stays high in test mode after the count is shifted out, or after
+       WIN4 changes, so a second read returns residue or a stale count.
+     - Moderate
+     - LOCK falls when shifting starts and on any WIN4 change, and rises again
+       only on the capture of a settled window that opened with the present
+       WIN4 and ended with SHIFT low.
+     - In the logic (``rtl/rovmep_test.sv``). The logic bench case is not
+       built yet (pending).

@@ -1,0 +1,1 @@
+"""rovmep measurements and scripts."""
