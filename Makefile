@@ -48,6 +48,8 @@ signoff: rtl
 	  echo "== signoff run $$config"; \
 	  PATH=$(CURDIR)/$(VENV):$$PATH signoff run $$config -j $(JOBS) || exit 1; \
 	done
+	@echo "== CPU time of each bench at each corner"
+	@$(PYTHON) -m rovmep.cputable build/signoff/rovmep
 
 clean:
 	rm -rf build

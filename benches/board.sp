@@ -11,22 +11,20 @@ Lcoil coil_a coil_b 4.7u
 Rcoil coil_b VOUT 0.98
 * winding capacitance, self-resonance near 70 MHz
 Cwind LX VOUT 1.1p
-* 47 nF X7R behind its ESR
+* 47 nF X7R with its ESR
 * Its 0.4 nH mounting inductance is left out: with 47 nF it rings at 37 MHz on every
 * kick of VOUT, which multiplied the timepoints of the whole-circuit benches by four.
-Rcout VOUT cout_a 15m
-Cout cout_a 0 47n
+Cout VOUT cout_a 47n
+Rcout cout_a 0 15m
 .ends board
 
 * Supply rail from the board
-* Source resistance of the storage element, a 1 uF board capacitor, and the trace and
-* bond wire to the pin. The pin node carries no large capacitor of its own: a microfarad
-* straight on a node that a switch pulls made the transient stop with 'timestep too small'.
+* Source resistance of the storage element, then a 1 uF board capacitor at the pin.
+* The capacitor's 20 mohm ESR is folded into the source resistance: as a node of its
+* own it was named in a 'timestep too small' stop.
 .subckt rail SRC PIN rsrc=0.5
-Rsrc SRC board {rsrc}
-Cdec board 0 1u
-Rtrace board PIN 0.1
-Cpad PIN 0 2p
+Rsrc SRC PIN {rsrc}
+Cdec PIN 0 1u
 .ends rail
 
 * Quiet reference from the platform

@@ -9,6 +9,9 @@
 
 .param ls_eff=1
 
+* Pulse energy needs the tighter tolerance of the stage benches
+.option reltol=1e-4
+
 * Supplies, each metered at the pin
 Vvin vin_src 0 {vin}
 xrvin vin_src VIN_RAIL rail

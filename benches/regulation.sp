@@ -9,6 +9,10 @@
 .include drive.sp
 
 .param code=4
+
+* The switch edges of a closed loop stop the transient with 'timestep too small'
+* at reltol=3e-4, so this bench runs at the stage benches' 1e-4.
+.option reltol=1e-4
 .param vcode={0.44 + 0.02*code}
 
 * Supplies

@@ -49,10 +49,17 @@ XMset_n set_n fire_out VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.
 XMreset_p reset_n hold_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
 XMreset_n reset_n hold_out VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
 
-* FIRE driver
+* FIRE driver, NOR of set_n and hold_out
+* Both latch outputs rise together before the latch resolves, and set_n can dip then.
+* FIRE waits until hold_out is low as well, so the one-shot never sees a runt edge.
 * one-shot input and wire, about 20 fF
-XMfire_p FIRE set_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
-XMfire_n FIRE set_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMfire_p1 fire_x set_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1 ; series pair, twice the width
+XMfire_p2 FIRE hold_out fire_x VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1 ; series pair, twice the width
+XMfire_n1 FIRE set_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XMfire_n2 FIRE hold_out VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+* dummy gate load on fire_out, matching the NOR input on hold_out
+XMdummy_p VDD fire_out VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
+XMdummy_n VSS fire_out VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
 Cw_fire FIRE VSS 5f ; wire estimate
 
 * SR latch

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, and who worked concrete cases through it. This table
 keeps each fault they could show, the fix that went into the plan, and the bench
-or run that covers it now. A row whose test is not built yet says so.
+or run that covers it now. A row whose test is not built yet says so. The closed-loop
+rows (regulation, efficiency, system, search) run in CI but stay open in
+``signoff/pending``: their transients stop with "timestep too small", as the note
+``failures/switch-edge-timestep.md`` describes.
 
 .. list-table::
    :header-rows: 1

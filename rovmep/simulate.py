@@ -14,13 +14,11 @@ CONFIG = "signoff/rovmep.toml"
 
 
 def run_bench(out):
-    """The search bench at typical through signoff, one ngspice thread."""
+    """The search bench at typical through signoff, one ngspice thread; returns the waves and whether it ran through."""
     command = ["signoff", "sim", CONFIG, "search", "--corner", "typical", "-j", "1", "--out", str(out / "signoff")]
     progress(" ".join(command))
     done = subprocess.run(command)
-    if done.returncode != 0:
-        raise MeasureError(f"signoff sim exited with {done.returncode}")
-    return out / "signoff" / "spec" / "search" / "typical" / "search.txt"
+    return out / "signoff" / "spec" / "search" / "typical" / "search.txt", done.returncode == 0
 
 
 def plot(waves, picture):
@@ -62,8 +60,10 @@ def main():
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        waves = Path(arguments.waves) if arguments.waves else run_bench(out)
+        waves, complete = (Path(arguments.waves), True) if arguments.waves else run_bench(out)
         plot(waves, out / "search.png")
+        if not complete:
+            raise MeasureError("the search bench did not run through; the plot shows the run up to where it stopped")
     except MeasureError as error:
         print(f"rovmep: error: {error}", file=sys.stderr)
         sys.exit(1)
