@@ -63,7 +63,29 @@ oscillator, and it is not meant to clock the core.
 
 ## Results
 
-RESULTS_TABLE
+These figures come from the run folders of a CI rehearsal (`bash .ci/run` on a clean
+clone of commit c98fa4c, 2026-12-20, 8 cores). Every figure is from the schematic
+netlists; nothing is drawn or extracted yet. Rows marked open are listed in
+`signoff/pending` with their reasons.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| vout_codes_corners, vout_codes_typical | within 12 mV of the code, 20 uA | -4.9 to -3.1 mV in the 11 of 14 runs that completed; typical codes 5, 6 and 7 stop with "timestep too small" | open |
+| efficiency | 70 % or more at 10 uW | typical and fast stop with "timestep too small"; slow holds too few pulses | open |
+| epulse_step | 3 % or less at VIN 1.5 V | 1.82 % typical, 1.28 % slow, 2.10 % fast | met |
+| comparator_offset | sigma 4 mV or less | 264 of 270 runs give a spread of 1.9 mV over all points, mean +7.1 mV; 6 runs stop | open |
+| shifter_yield | 39 of 40 | 40 of 40 at slow | met |
+| ring_period_slow | above 1 us | 3.63 us | met |
+| quiescent | 350 nW or less | 157 nW (idle 157 nW, refresh 0: VOUT gains 0.08 nA net) | met |
+| load_mep | 480 to 540 mV | 500 mV, 11.4 uW | met |
+| system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | typical stops with "timestep too small" at 43.6 us | open |
+| search_typical | 460 to 560 mV | see `signoff/pending` | open |
+| model, logic and flow rows | | not built yet | open |
+| dac_tree (own) | 100 kohm or less | 28.0 / 75.6 / 18.4 kohm (typical, slow, fast) | met |
+| stage_on_time (own) | 16 to 24 ns | 20.1 / 21.0 / 19.3 ns | met |
+| stage_dead_time (own) | 1 ns or less | 0 ns at every corner | met |
+| stage_restart_current (own) | within 50 uA | under 5 nA | met |
+| powerup_vout (own) | 100 mV or less | 2.0 / 3.2 / 1.9 mV | met |
 
 ## Commands
 
@@ -73,8 +95,13 @@ Both commands work on a fresh machine of the chip kind and install what they nee
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the whole circuit at typical (the search bench, transistors with the logic in d_cosim, about 20 minutes) and plots VOUT, the code and the count of each window into `build/sim/` |
+| `make sim` | runs the whole circuit at typical (the search bench: transistors with the logic in d_cosim) and plots VOUT, the code and the count of each window into `build/sim/search.png` |
 | `make test` | what CI runs: installs, builds the logic image, runs the pytest tests, and runs `signoff run` on every configuration in `signoff/` |
+
+The closed loop does not run through yet. The search bench, like every bench that closes
+the loop, stops with "timestep too small" partway through (see
+`doc/failures/switch-edge-timestep.md`), so `make sim` plots the run up to where it stopped
+and then exits with an error that says so.
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45,
 Icarus Verilog and the IHP kit in `$PDK_ROOT`. The last line of a `signoff run` is its
