@@ -79,7 +79,7 @@ netlists; nothing is drawn or extracted yet. Rows marked open are listed in
 | quiescent | 350 nW or less | 157 nW (idle 157 nW, refresh 0: VOUT gains 0.08 nA net) | met |
 | load_mep | 480 to 540 mV | 500 mV, 11.4 uW | met |
 | system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | typical stops with "timestep too small" at 43.6 us | open |
-| search_typical | 460 to 560 mV | see `signoff/pending` | open |
+| search_typical | 460 to 560 mV | had not locked at the 60-minute limit | open |
 | model, logic and flow rows | | not built yet | open |
 | dac_tree (own) | 100 kohm or less | 28.0 / 75.6 / 18.4 kohm (typical, slow, fast) | met |
 | stage_on_time (own) | 16 to 24 ns | 20.1 / 21.0 / 19.3 ns | met |
