@@ -51,7 +51,7 @@ XMreset_n reset_n hold_out VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p a
 
 * FIRE driver, NOR of set_n and hold_out
 * Both latch outputs rise together before the latch resolves, and set_n can dip then.
-* FIRE waits until hold_out is low as well, so the one-shot never sees a runt edge.
+* FIRE waits until hold_out is low as well, so it cannot rise while both outputs are high.
 * one-shot input and wire, about 20 fF
 XMfire_p1 fire_x set_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1 ; series pair, twice the width
 XMfire_p2 FIRE hold_out fire_x VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1 ; series pair, twice the width
