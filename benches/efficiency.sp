@@ -1,16 +1,15 @@
 * rovmep efficiency at 10 uW, 0.50 V out
 * Closed loop at code 3 with a 20 uA sink, each low-side code from 1 to 4 in turn.
-* Writes the supply and load power per code; the post script takes each over a window
-* from one HS pulse to the Nth and prints efficiency_pct for the best low-side code.
+* Writes the supply and load power and the output capacitance per code; the post script
+* takes each over a window from one HS pulse to the Nth and prints efficiency_pct for the
+* best low-side code.
 
 .include ../circuits/rovmep_analog.sp
 .include board.sp
 .include drive.sp
 
 .param ls_eff=1
-
-* Pulse energy needs the tighter tolerance of the stage benches
-.option reltol=1e-4
+.csparam hsp_half={vdd/2}
 
 * Supplies, each metered at the pin
 Vvin vin_src 0 {vin}
@@ -47,11 +46,52 @@ save v(VOUT) v(xa.HSP) v(VIN) v(VDD) v(VREF06) i(Vmvin) i(Vmvdd) i(Vmref)
 foreach ls 1 2 3 4
   alterparam ls_eff=$ls
   reset
-  tran 100n 80u 0 10n
+
+  * Run until HSP falls after its 9th pulse, the last that the window needs
+  * Each breakpoint waits for the next HSP edge. A run that reaches 300 us holds too few
+  * pulses, and the post script says so. After a transient that stopped on its own,
+  * resume would start a new run, so the loop ends when HSP is not at the awaited edge.
+  let pulses = 0
+  let rising = 1
+  stop when v(xa.HSP) gt $&hsp_half
+  tran 100n 300u 0
+  set run_plot = $curplot
+  repeat 24
+    strcmp restarted $curplot $run_plot
+    if $restarted ne 0
+      break
+    end
+    if time[length(time) - 1] ge 300u - 1n
+      break
+    end
+    let high = v(xa.HSP)[length(time) - 1] gt hsp_half
+    if high ne rising
+      break
+    end
+    delete all
+    if rising
+      let pulses = pulses + 1
+      let rising = 0
+      stop when v(xa.HSP) lt $&hsp_half
+    else
+      if pulses ge 9
+        break
+      end
+      let rising = 1
+      stop when v(xa.HSP) gt $&hsp_half
+    end
+    resume
+  end
+  delete all
+  setplot $run_plot
+
+  * Write the waves with the board's output capacitance
   let hsp = v(xa.HSP)
   let pin = v(VIN)*i(Vmvin) + v(VDD)*i(Vmvdd) + v(VREF06)*i(Vmref)
   let pout = v(VOUT)*20u
-  wrdata efficiency_ls{$ls}.txt hsp pin pout
+  let vout = v(VOUT)
+  let cout = 0*time + @c.xboard.cout[capacitance]
+  wrdata efficiency_ls{$ls}.txt hsp pin pout vout cout
   destroy all
 end
 .endc

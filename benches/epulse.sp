@@ -40,8 +40,8 @@ xbcode2 ls2 code2_src logic 0 sg13g2_buf_1
 
 * Blocks under test
 xhs trig hsp vdd_pin 0 oneshot_hs
-xls hsp ls0 ls1 ls2 lsp vdd_pin 0 oneshot_ls
-xps hsp lsp lx vout vin_pin vdd_pin 0 power_stage
+xls hson ls0 ls1 ls2 lsp vdd_pin 0 oneshot_ls
+xps hsp lsp hson lx vout vin_pin vdd_pin 0 power_stage
 xboard lx vout board
 
 * Output held at the code voltage, 20 uA load

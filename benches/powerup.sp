@@ -18,7 +18,7 @@ xbhs hsp low vdd_pin 0 sg13g2_buf_1
 xbls lsp low vdd_pin 0 sg13g2_buf_1
 
 * Stage into the board coil and an empty output capacitor
-xps hsp lsp lx vout vin_pin vdd_pin 0 power_stage
+xps hsp lsp hson lx vout vin_pin vdd_pin 0 power_stage
 xboard lx vout board
 .ic v(vout)=0
 * Start from rest with the level shifter in its high-side-on state

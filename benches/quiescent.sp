@@ -45,7 +45,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(CLK_BUCK) v(xa.HSP) v(VIN) v(VDD) v(VREF06) i(Vmvin) i(Vmvdd) i(Vmref) i(Vmvout) i(v.xboard.vcoil)
-tran 100n 50u 0 10n
+tran 100n 50u 0
 let clk = v(CLK_BUCK)
 let hsp = v(xa.HSP)
 let pin = v(VIN)*i(Vmvin) + v(VDD)*i(Vmvdd) + v(VREF06)*i(Vmref)

@@ -9,10 +9,6 @@
 .include drive.sp
 
 .param code=4
-
-* The switch edges of a closed loop stop the transient with 'timestep too small'
-* at reltol=3e-4, so this bench runs at the stage benches' 1e-4.
-.option reltol=1e-4
 .param vcode={0.44 + 0.02*code}
 
 * Supplies
@@ -45,7 +41,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(xa.HSP) v(vcode_ref)
-tran 100n 140u 0 10n
+tran 100n 90u 0
 let vout = v(VOUT)
 let hsp = v(xa.HSP)
 let vcode = v(vcode_ref)

@@ -2,7 +2,8 @@
 * Every analog block on transistors with the logic in d_cosim, normal mode, 4-pulse
 * windows, the bench load on RING_OUT, started from 580 mV settled at code 7.
 * The run stops just after LOCK rises; the post script prints code_mv, the code at
-* which the search locks.
+* which the search locks, and each decision of the search against the load's energy per
+* cycle at the two codes it compared.
 
 .include ../circuits/rovmep_analog.sp
 .include board.sp
@@ -23,6 +24,23 @@ xref ref_src VREF06 refsrc
 xa VIN VDD 0 VREF06 LX VOUT CLK_BUCK CODE0 CODE1 CODE2 LS0 LS1 LS2 RING_EN SHIFT_EN RING_OUT CLK_DIG DEC rovmep_analog
 xboard LX VOUT board
 xload RING_OUT VOUT 0 bench_load
+
+* Bench load on its own supply, swept over the codes
+* A second ring, shifter and bench load, wired as in the load bench, run from a source that
+* steps from 580 mV down to 440 mV over the first 21.5 us, beside the closed loop. Each step
+* holds 11 to 16 ring periods at typical.
+Vload_supply load_source 0 pwl(0 0.58 1.5u 0.58 1.51u 0.56 3u 0.56 3.01u 0.54 5u 0.54 5.01u 0.52
++ 7u 0.52 7.01u 0.50 9.5u 0.50 9.51u 0.48 12.5u 0.48 12.51u 0.46 16.5u 0.46 16.51u 0.44)
+Rload_supply load_source load_vout 1
+Vload_enable load_enable_source 0 pwl(0 0 20n 0 21.5n {vdd} 21.5u {vdd} 21.5015u 0)
+Rload_enable load_enable_source load_enable_in 100
+Xload_buffer_ring load_ring_en load_enable_in VDDL 0 sg13g2_buf_1
+Xload_buffer_shift load_shift_en load_enable_in VDDL 0 sg13g2_buf_1
+Xload_ring load_ring_en load_ring load_vout 0 ring
+Xload_shifter load_ring load_shift_en load_clk_dig load_vout VDDL 0 level_shifter
+Xload_sweep load_ring load_vout 0 bench_load
+Xload_clock_pin load_clock_buffered load_clk_dig VDDL 0 sg13g2_buf_1
+.csparam sweep_end=21.5u
 
 * Logic in normal mode
 xlogic CLK_BUCK CLK_DIG RST_N DEC TEST TCODE0 TCODE1 TCODE2 WIN4 SHIFT
@@ -52,8 +70,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(CODE0) v(CODE1) v(CODE2) v(LOCK) v(WINDOW) v(RING_OUT) v(lock_late)
+save v(load_source) v(load_ring) i(Vload_supply)
 stop when v(lock_late) > 0.5
-tran 100n 1500u 0 10n
+tran 100n 1500u 0
 let vout = v(VOUT)
 let code0 = v(CODE0)
 let code1 = v(CODE1)
@@ -62,5 +81,21 @@ let lock = v(LOCK)
 let window = v(WINDOW)
 let ring = v(RING_OUT)
 wrdata search.txt vout code0 code1 code2 lock window ring
+
+* Write the load sweep alone, in a plot of its own length
+let inside = time le sweep_end
+let last = mean(inside) * length(time) - 1
+let sweep_time = time[0,$&last]
+let sweep_supply = v(load_source)[0,$&last]
+let sweep_ring = v(load_ring)[0,$&last]
+let sweep_current = -i(Vload_supply)[0,$&last]
+set run_plot = $curplot
+setplot new
+let time = {$run_plot}.sweep_time
+let supply = {$run_plot}.sweep_supply
+let ring = {$run_plot}.sweep_ring
+let current = {$run_plot}.sweep_current
+setscale time
+wrdata search_load.txt supply ring current
 .endc
 .end

@@ -50,7 +50,7 @@ set wr_vecnames
 save v(VOUT) v(CLK_BUCK) v(SHIFT) v(SDO) v(LOCK) v(WINDOW) v(RING_OUT) v(DONE)
 * The run ends once the tester has read the count
 stop when v(DONE) > 0.5
-tran 100n 250u 0 10n
+tran 100n 250u 0
 let vout = v(VOUT)
 let clk = v(CLK_BUCK)
 let shift = v(SHIFT)

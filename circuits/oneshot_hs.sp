@@ -4,6 +4,7 @@
 * Trigger inverse
 XMti_p trign TRIG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; drives two switch gates
 XMti_n trign TRIG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; half the pmos
+Cw_trign trign VSS 2f ; wire estimate, runs to the timer switches
 
 * Timing network
 * The resistor draws current only while TRIG is high and the capacitor is
@@ -21,12 +22,14 @@ Cw_ramp ramp VSS 3f ; wire estimate
 * rises at fast, against the spread of the RC product.
 XMdt_p doneb ramp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1 ; strong load for the skew
 XMdt_n doneb ramp VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1 ; weak, long for the skew
+Cw_doneb doneb VSS 1f ; wire estimate
 
 * Output gate, NAND of TRIG and doneb
 XMog_p1 outn TRIG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; minimum logic
 XMog_p2 outn doneb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; minimum logic
 XMog_n1 outn TRIG og_x VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; twice for the series stack
 XMog_n2 og_x doneb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; twice for the series stack
+Cw_outn outn VSS 1f ; wire estimate
 
 * Output buffer
 * drives the shifter, the damping logic and the low-side one-shot, about 60 fF

@@ -1,5 +1,5 @@
 * Buck power stage
-.subckt power_stage HSP LSP LX VOUT VIN VDD VSS
+.subckt power_stage HSP LSP HSON LX VOUT VIN VDD VSS
 
 * High-side command inverse
 XMih_p hspn HSP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; drives one shifter gate
@@ -33,17 +33,49 @@ XMhs LX hsg VIN VIN sg13_hv_pmos w=400u l=0.4u ng=40 ad=76p as=79p pd=415.2u ps=
 * High-side off sense
 * Thick-oxide input because the high-side gate swings to VIN.
 XMsn_p hs_on hsg VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1 ; strong load skews the threshold up
-XMsn_n hs_on hsg VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; weak against the load
+XMsn_n hs_on hsg VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1 ; half the load, fast fall into three gates
 Cw_hs_on hs_on VSS 2f ; wire estimate
 
+* Sensed conduction for the low-side one-shot
+* HSON rises only once the high side has been sensed on for about 7 ns, so a
+* runt command that turns the switch on briefly starts no low-side time. It
+* falls straight from the high-side gate, which starts the low-side time.
+XMsi_p hs_onn hs_on VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; drives two switch gates
+XMsi_n hs_onn hs_on VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; half the pmos
+XMqsw q_charge hs_onn VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; a few kohm, small against the resistor
+* rhigh 90 squares, 122 kohm
+XRq q_charge q_ramp VSS rhigh w=0.5u l=45u b=0 m=1
+* cap_cmim 50 fF, 7 ns to the first inverter with the resistor
+XCq q_ramp VSS cap_cmim w=5.77u l=5.77u
+XMqrst q_ramp hs_onn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; clears the ramp within 0.3 ns
+Cw_q_ramp q_ramp VSS 2f ; wire estimate
+* three inverters sharpen the slow ramp
+XMq1_p q_1 q_ramp VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; minimum logic
+XMq1_n q_1 q_ramp VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; minimum logic, half the pmos
+XMq2_p q_2 q_1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; minimum logic
+XMq2_n q_2 q_1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; minimum logic, half the pmos
+XMq3_p q_3 q_2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1 ; drives the output gate
+XMq3_n q_3 q_2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; half the pmos
+* NOR of q_3 and the high-side gate
+XMqo_p1 qo_x hsg VDD VDD sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1 ; thick oxide, sees VIN
+XMqo_p2 HSON q_3 qo_x VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1 ; series pair into the one-shot trigger
+XMqo_n1 HSON hsg VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1 ; fast fall as the high side turns off
+XMqo_n2 HSON q_3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; minimum logic
+Cw_hson HSON VSS 3f ; wire estimate
+
 * Low-side enable
-XMil_p lspn LSP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; drives one NOR input
-XMil_n lspn LSP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; half the pmos
-* NOR of hs_on and lspn
-XMen_p1 en_x lspn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1 ; series pair, fast rising enable
-XMen_p2 ls_en hs_on en_x VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1 ; series pair, fast rising enable
+XMil_p lspn LSP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1 ; drives one NOR input
+XMil_n lspn LSP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1 ; as the pmos, fast fall opens the stack
+* NOR of lspn, hs_on and LX
+* The LX inputs are thick-oxide because LX swings to VIN + 0.7 V. The low
+* side then turns on only once LX has fallen, and the stack draws nothing
+* while LSP is low.
+XMen_p1 en_x lspn VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1 ; series stack, fast rising enable
+XMen_p2 en_y hs_on en_x VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1 ; series stack, fast rising enable
+XMen_p3 ls_en LX en_y VDD sg13_hv_pmos w=8u l=0.4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1 ; last to switch, next to the output
 XMen_n1 ls_en lspn VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1 ; a quarter of the series pmos
 XMen_n2 ls_en hs_on VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1 ; a quarter of the series pmos
+XMen_n3 ls_en LX VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; weak, the pmos sets the threshold
 
 * Low-side gate driver on VDD
 XMld1_p ldrv ls_en VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1 ; taper of six into the final stage
@@ -57,10 +89,11 @@ XMls LX lsg VSS VSS sg13_hv_nmos w=600u l=0.45u ng=60 ad=114p as=117p pd=622.8u 
 Cw_lx LX VSS 50f ; wire estimate
 
 * Damping latch
-* set by LSP, cleared by HSP
-XMdq_p1 dq_x HSP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; minimum logic
+* Set by LSP and cleared by HSON, so after a runt command that starts no
+* low-side time the damping switch closes again.
+XMdq_p1 dq_x HSON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; minimum logic
 XMdq_p2 dq dqn dq_x VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; minimum logic
-XMdq_n1 dq HSP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; minimum logic, half the pmos
+XMdq_n1 dq HSON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; minimum logic, half the pmos
 XMdq_n2 dq dqn VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; minimum logic, half the pmos
 XMdb_p1 db_x LSP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; minimum logic
 XMdb_p2 dqn dq db_x VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; minimum logic

@@ -17,8 +17,8 @@ xcmp CLK_BUCK VREF VOUT FIRE DEC VDD VSS comparator
 
 * Pulse timing and switches
 xhs FIRE HSP VDD VSS oneshot_hs
-xls HSP LS_CODE0 LS_CODE1 LS_CODE2 LSP VDD VSS oneshot_ls
-xstage HSP LSP LX VOUT VIN VDD VSS power_stage
+xls HSON LS_CODE0 LS_CODE1 LS_CODE2 LSP VDD VSS oneshot_ls
+xstage HSP LSP HSON LX VOUT VIN VDD VSS power_stage
 
 * Replica ring and its clock to the logic
 xring RING_EN RING_OUT VOUT VSS ring
@@ -29,6 +29,7 @@ Cw_vref VREF VSS 10f
 Cw_fire FIRE VSS 8f
 Cw_hsp HSP VSS 10f
 Cw_lsp LSP VSS 8f
+Cw_hson HSON VSS 8f
 Cw_ring RING_OUT VSS 20f
 Cw_clkdig CLK_DIG VSS 10f
 Cw_dec DEC VSS 8f

@@ -151,3 +151,102 @@ was simulated for them at the time; each was checked against the design as built
        WIN4 and ended with SHIFT low.
      - In the logic (``rtl/rovmep_test.sv``). The logic bench case is not
        built yet (pending).
+
+Review of the first cut
+-----------------------
+
+The netlists, benches and logic of the first cut were read, and their closed-loop stops
+reproduced, before corners or layout. Each case below names the run that shows it.
+Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's options
+(``method=gear reltol=3e-4 chgtol=1e-16``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N0
+     - Every closed-loop bench stopped with "timestep too small". In the low-side
+       replay (125 pulses at each code, typical) 6 of 8 runs stopped at the
+       one-shot detector thresholds and at high-side turn-on.
+     - Serious
+     - ``chgtol=1e-16`` holds the step on nodes of a few fF, and the one-shots'
+       latch and detector nodes carry wire estimates. A second cause is open: the
+       kit's junction model returns NaN for a diverged first iterate after a source
+       edge, so 2 of 8 replay runs and 2 of 8 regulation codes still stop
+       (``failures/switch-edge-timestep.md``).
+     - Rows ``replay_ls_stops`` and ``replay_cmp_stops``, both pending while the
+       second cause is open.
+   * - N1
+     - The comparator's latch outputs carried unequal loads, a dummy gate on
+       fire_out against a NOR input with its channel on an inner node on
+       hold_out. The mean offset was +7.1 mV, and VOUT sat about 4 mV below
+       each code.
+     - Serious
+     - A mirror of the FIRE NOR, driven by reset_n and fire_out, gives both
+       latch outputs the same inner-node input and both inverters the same
+       load.
+     - Row ``comparator_offset_mean`` (pending). Regulation at typical now reads
+       -0.23 to -0.83 mV at the six codes that run through (run ``hL``).
+   * - N2
+     - The offset bench held the reference on 100 kohm and 1 pF, so its kickback
+       step was twice the loop's.
+     - Moderate
+     - Open. A bench with the dac cell as reference ran at typical, but at 66
+       CPU-s a run it does not fit CI yet.
+     - Pending item ``offset-dac-reference``.
+   * - N3
+     - The efficiency figure left out the energy stored on the 47 nF between the
+       window's two pulses, and the slow run held too few pulses.
+     - Moderate
+     - The post script adds 1/2 C (V_end^2 - V_start^2) with C read from the
+       board's capacitor in the deck, and each low-side code runs until its 9th
+       pulse.
+     - ``tests/test_efficiency.py``; row ``efficiency`` (pending).
+   * - N4
+     - The low-side one-shot armed from HSP, so a runt HSP gave a full low-side
+       time from zero current (-3.4 mA at typical).
+     - Serious
+     - The one-shot arms from HSON, the sensed HS conduction qualified by a
+       minimum on-time.
+     - Row ``stage_runt_low_side``: no LSP after a 2 ns runt at any corner.
+   * - N5
+     - At fast the LS switch turned on with LX still at 1.8 V.
+     - Moderate
+     - The LS enable also waits for LX to fall (thick-oxide devices gated by LX).
+     - Row ``stage_ls_turn_on``: LX at LS turn-on -0.46, -0.50 and -0.46 V.
+   * - N6
+     - 18.2 pJ of stage loss per pulse at typical against a 12 pJ budget.
+     - Moderate
+     - Stage efficiency is above 80 % at every corner (83.8, 81.9 and 83.0 %),
+       and halving or widening either switch by half moved it by under 2.5
+       points, so the switches keep their sizes.
+     - Row ``stage_efficiency``.
+   * - N7
+     - The DAC output recovers with about 27 us after a code step.
+     - Moderate
+     - The dac bench prints the VREF error at the earliest instant that the
+       settling rule lets a window open: -2.00 and +2.87 mV at typical after a
+       step up and down, -2.53 and +4.02 mV at slow, -1.81 and +1.78 mV at fast.
+       These are upper bounds, because VOUT's own climb delays the window.
+     - Bench ``dac`` (figures ``vref_step_up_mv`` and ``vref_step_down_mv``).
+   * - N8
+     - Unselected low-side timing capacitors floated and were kicked below VSS at
+       every ramp reset.
+     - Minor
+     - An unselected capacitor is shorted to the ramp.
+     - ``circuits/oneshot_ls.sp``; the low-side time of the stage bench.
+   * - N9
+     - A 4-pulse window carries up to 2.7 % from the ripple phase, more than the
+       load's step between adjacent codes near its minimum.
+     - Moderate
+     - The search bench prints each decision with both counts and the load's
+       energy per cycle at both codes. Its load sweep at typical gives 2.2412 pJ
+       at 500 mV and 2.2477 pJ at 520 mV, 0.3 % apart, so a decision there
+       follows the ripple phase.
+     - Bench ``search`` (pending: it cannot reach a decision within its run
+       limit).
