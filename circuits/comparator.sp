@@ -27,8 +27,9 @@ Cw_inn INN VSS 2f ; wire estimate
 * Kickback compensation
 * INP sits on the DAC's own decoupling while INN sits on the 47 nF output, so only INP moves.
 * The falling clock_n pulls INP down at once, and the rising tail pushes it up through the
-* integration. The cap is sized for zero mean offset against the DAC at typical, not for zero
-* charge at the decision: 7 fF nulled the charge but left INP low for most of the integration.
+* integration. The cap is sized for the offset against the DAC at typical rather than for
+* zero charge at the decision: 7 fF nulled the charge but left INP low for most of the
+* integration, which read as +1.5 mV of offset.
 Xkick_comp INP clock_n cap_cmim w=1.86u l=1.86u ; 5.5 fF
 
 * Regenerative latch

@@ -177,10 +177,10 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
      - ``chgtol=1e-16`` holds the step on nodes of a few fF, and the one-shots'
        latch and detector nodes carry wire estimates. A second cause is open: the
        kit's junction model returns NaN for a diverged first iterate after a source
-       edge, so 2 of 8 replay runs and 2 of 8 regulation codes still stop
-       (``failures/switch-edge-timestep.md``).
-     - Rows ``replay_ls_stops`` and ``replay_cmp_stops``, both pending while the
-       second cause is open.
+       edge, so 2 of 8 replay runs and the regulation run at typical, code 6, still
+       stop (``failures/switch-edge-timestep.md``).
+     - Row ``replay_ls_stops`` (pending while the second cause is open) and the
+       ``replay_cmp`` rows (met: 1000 decisions with no stop).
    * - N1
      - The comparator's latch outputs carried unequal loads, a dummy gate on
        fire_out against a NOR input with its channel on an inner node on
@@ -190,8 +190,9 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
      - A mirror of the FIRE NOR, driven by reset_n and fire_out, gives both
        latch outputs the same inner-node input and both inverters the same
        load.
-     - Row ``comparator_offset_mean`` (pending). Regulation at typical now reads
-       -0.23 to -0.83 mV at the six codes that run through (run ``hL``).
+     - Row ``comparator_offset_mean`` (pending): +1.29 to +1.71 mV at typical.
+       Row ``vout_codes_corners`` met, -0.48 to +3.63 mV over the corners (CI
+       rehearsal of fa8b61d).
    * - N2
      - The offset bench held the reference on 100 kohm and 1 pF, so its kickback
        step was twice the loop's.

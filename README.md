@@ -14,12 +14,13 @@ code and shifts the count out.
             VREF06 ─► dac ── VREF ──► comparator ◄── CLK_BUCK
    CODE[2:0] ──────────┘                │ FIRE            │ DEC
                                         ▼                 ▼
-             LS_CODE[2:0] ─► oneshot_hs ─► oneshot_ls   rovmep_ctrl (SystemVerilog, VDD)
-                                │ HSP         │ LSP       ▲  │ CODE, RING_EN, SHIFT_EN
-   VIN ───────────────────► power_stage ◄─────┘           │  ▼
-                                │ LX ── 4.7 uH ── VOUT ───┼──► ring ─► RING_OUT
-                                │  damping switch ───┘     │      │
-                                                  CLK_DIG ◄┴─ level_shifter
+                                    oneshot_hs          rovmep_ctrl (SystemVerilog, VDD)
+                                        │ HSP           ▲  │ CODE, RING_EN, SHIFT_EN
+   VIN ───────────────────────────► power_stage ─ HSON ─► oneshot_ls ◄─ LS_CODE[2:0]
+                                        ▲ LSP ◄──────────────┘
+                                        │ LX ── 4.7 uH ── VOUT ───┼──► ring ─► RING_OUT
+                                        │  damping switch ───┘     │      │
+                                                          CLK_DIG ◄┴─ level_shifter
    TEST, TCODE[2:0], WIN4, SHIFT, RST_N ─► rovmep_ctrl ─► SDO, LOCK
 ```
 
@@ -28,8 +29,8 @@ code and shifts the count out.
 | comparator | `circuits/comparator.sp` | VDD | PMOS-input strong-arm latch; FIRE starts a pulse, DEC is the held decision for the logic |
 | dac | `circuits/dac.sp` | VREF06, VDD | 18 Mohm rhigh string, taps 22 to 29 with 4 pF each, switch tree with 2 pF output decoupling |
 | oneshot_hs | `circuits/oneshot_hs.sp` | VDD | current-starved one-shot for the 20 ns high-side on-time (rppd, cap_cmim) |
-| oneshot_ls | `circuits/oneshot_ls.sp` | VDD | low-side on-time T_HS (1.5 + 0.5 n) for LS_CODE n |
-| power_stage | `circuits/power_stage.sp` | VIN, VDD | sg13_hv switches, level-up shifter and HS driver on VIN, break-before-make on the HS gate, damping switch LX to VOUT |
+| oneshot_ls | `circuits/oneshot_ls.sp` | VDD | low-side on-time T_HS (1.5 + 0.5 n) for LS_CODE n, armed by the sensed HS conduction (HSON) |
+| power_stage | `circuits/power_stage.sp` | VIN, VDD | sg13_hv switches, level-up shifter and HS driver on VIN, HSON from the sensed HS gate with a minimum on-time, LS turn-on after LX has fallen, damping switch LX to VOUT |
 | ring | `circuits/ring.sp` | VOUT | replica ring with a NAND enable |
 | level_shifter | `circuits/level_shifter.sp` | VOUT, VDD | subthreshold shifter from the ring to CLK_DIG |
 | rovmep_analog | `circuits/rovmep_analog.sp` | | the blocks wired together, with wire estimates |
@@ -64,28 +65,47 @@ oscillator, and it is not meant to clock the core.
 ## Results
 
 These figures come from the run folders of a CI rehearsal (`bash .ci/run` on a clean
-clone of commit c98fa4c, 2026-12-20, 8 cores). Every figure is from the schematic
-netlists; nothing is drawn or extracted yet. Rows marked open are listed in
-`signoff/pending` with their reasons.
+clone of commit fa8b61d, 2026-12-20, 8 cores), except where a row names another run.
+Every figure is from the schematic netlists, because nothing is drawn or extracted yet.
+Rows marked open are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| vout_codes_corners, vout_codes_typical | within 12 mV of the code, 20 uA | -4.9 to -3.1 mV in the 11 of 14 runs that completed; typical codes 5, 6 and 7 stop with "timestep too small" | open |
-| efficiency | 70 % or more at 10 uW | typical and fast stop with "timestep too small"; slow holds too few pulses | open |
-| epulse_step | 3 % or less at VIN 1.5 V | 1.82 % typical, 1.28 % slow, 2.10 % fast | met |
-| comparator_offset | sigma 4 mV or less | 264 of 270 runs give a spread of 1.9 mV over all points, mean +7.1 mV; 6 runs stop | open |
+| vout_codes_corners | within 12 mV of the code, 20 uA | +0.56 / +0.21 / -0.06 mV at codes 0, 4, 7 typical; -0.04 / -0.23 / -0.48 mV slow; +3.63 / +2.44 / +0.32 mV fast | met |
+| vout_codes_typical | within 12 mV, all eight codes | -0.06 to +0.56 mV at seven codes; code 6 stops on a clock edge at 67.5 us | open |
+| efficiency | 70 % or more at 10 uW | typical and slow reach the 20-minute run limit; fast stops on a clock edge in each low-side code | open |
+| epulse_step | 3 % or less at VIN 1.5 V | 1.97 % typical, 1.48 % slow, 2.48 % fast | met |
+| comparator_offset | sigma 4 mV or less | 1.49 to 1.86 mV over 269 of 270 runs; one stops on a clock edge | open |
 | shifter_yield | 39 of 40 | 40 of 40 at slow | met |
 | ring_period_slow | above 1 us | 3.63 us | met |
-| quiescent | 350 nW or less | 157 nW (idle 157 nW, refresh 0: VOUT gains 0.08 nA net) | met |
+| quiescent | 350 nW or less | 181 nW (idle 181.1 nW, refresh 0.07 nW) | met |
 | load_mep | 480 to 540 mV | 500 mV, 11.4 uW | met |
-| system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | typical stops with "timestep too small" at 43.6 us | open |
-| search_typical | 460 to 560 mV | had not locked at the 60-minute limit | open |
+| system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | every corner reaches the 20-minute run limit, because the running ring costs about 6,900 steps per us | open |
+| search_typical | 460 to 560 mV | reaches the 20-minute run limit for the same reason | open |
 | model, logic and flow rows | | not built yet | open |
-| dac_tree (own) | 100 kohm or less | 28.0 / 75.6 / 18.4 kohm (typical, slow, fast) | met |
-| stage_on_time (own) | 16 to 24 ns | 20.1 / 21.0 / 19.3 ns | met |
-| stage_dead_time (own) | 1 ns or less | 0 ns at every corner | met |
+| comparator_offset_mean (own) | within 2 mV at typical | +1.29 / +1.42 / +1.71 mV at 0.44 / 0.51 / 0.58 V; one run short at 0.58 V | open |
+| replay_ls_stops (own) | no stop in 125 pulses at each code | 6 of 8 codes run their 125 pulses; codes 4 and 5 stop on a trigger edge at 67.5 and 56.5 us | open |
+| replay_cmp_stops, _unresolved, _decisions (own) | no stop, every decision resolved, 125 decisions at each code | no stop and no unresolved decision in 1000 decisions at -0.14 to +0.22 mV about the trip point; slowest decision 21.7 ns | met |
+| dac_tree (own) | 100 kohm or less | 28.1 / 75.6 / 18.4 kohm (typical, slow, fast) | met |
+| stage_on_time (own) | 16 to 24 ns | 20.1 / 21.2 / 19.4 ns | met |
+| stage_dead_time (own) | 1 ns or less | 0.21 / 0.45 / 0.14 ns | met |
 | stage_restart_current (own) | within 50 uA | under 5 nA | met |
-| powerup_vout (own) | 100 mV or less | 2.0 / 3.2 / 1.9 mV | met |
+| stage_runt_low_side (own) | no LSP after a 2 ns HSP runt | 0 ns at every corner | met |
+| stage_ls_turn_on (own) | LX -1 to 0.3 V at LS turn-on | -0.46 / -0.50 / -0.46 V | met |
+| stage_efficiency (own) | 80 % or more, one pulse | 83.8 / 81.9 / 83.0 % | met |
+| powerup_vout (own) | 100 mV or less | 1.9 / 3.2 / 2.0 mV | met |
+
+The dac bench also prints the VREF error at the earliest instant that the settling rule
+lets a window open after a code step: -2.12 mV after a step from code 3 to 7 and
++2.73 mV after a step from 7 to 3 at typical (-2.65 / +3.89 mV slow, -1.93 / +1.65 mV
+fast). These are upper bounds, because VOUT's own climb or fall delays the window.
+
+The closed-loop decks run with the configuration's options alone (gear, reltol 3e-4,
+chgtol 1e-16). A regulation run at typical costs 6 to 8 CPU-seconds per simulated
+microsecond (for example 633 s for the 90 us run at code 0), against 3.0 to 3.7 with the
+former workarounds, because the charge tolerance holds the step on every latch node. The
+whole rehearsal took 74.3 minutes and 485 CPU-minutes on 8 cores (`doc/cpu_time.rst`),
+over the 45-minute aim.
 
 ## Commands
 
@@ -98,10 +118,11 @@ Both commands work on a fresh machine of the chip kind and install what they nee
 | `make sim` | runs the whole circuit at typical (the search bench: transistors with the logic in d_cosim) and plots VOUT, the code and the count of each window into `build/sim/search.png` |
 | `make test` | what CI runs: installs, builds the logic image, runs the pytest tests, and runs `signoff run` on every configuration in `signoff/` |
 
-The closed loop does not run through yet. The search bench, like every bench that closes
-the loop, stops with "timestep too small" partway through (see
-`doc/failures/switch-edge-timestep.md`), so `make sim` plots the run up to where it stopped
-and then exits with an error that says so.
+The closed loop runs through at most codes now, but some runs still stop with "timestep
+too small" on a clock or trigger edge (see `doc/failures/switch-edge-timestep.md`). The
+search bench also needs hours, because a running replica ring takes thousands of
+simulator steps per microsecond (`doc/failures/search-run-time.md`). `make sim` plots the
+run up to where it stopped and then exits with an error that says so.
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45,
 Icarus Verilog and the IHP kit in `$PDK_ROOT`. The last line of a `signoff run` is its

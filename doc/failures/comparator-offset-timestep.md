@@ -14,7 +14,7 @@ that instant: the clock had risen and the latch had only begun to integrate. The
 shrank as the time approached the source's corner, and in the last accepted step, only
 5e-17 s long, the untapped string nodes jumped by up to 3 uV. A single trial transient
 of the same sample, run on its own, stops at the same instant. It runs through with
-`chgtol=1e-15` or the default, but that only moves the stop. The likely cause is that the untapped string nodes hold no
-capacitance but the resistor model's own, so rounding noise on them fails a charge
-tolerance of 3e-20 C. This is open, and it belongs to the DAC string rather than the
-comparator.
+`chgtol=1e-15` or the default, but that only moves the stop. The likely cause is that
+the untapped string nodes hold no capacitance but the resistor model's own, so rounding
+noise on them fails a charge tolerance of 3e-20 C. This is open, and it belongs to the
+DAC string rather than the comparator.

@@ -14,5 +14,5 @@ with steps that long damps a growing mode instead of following it, so the latch 
 about its balance point and never left it.
 
 You must run the comparator with `chgtol=1e-16`. The replay then resolved each of its
-1000 decisions within 21 ns. The former closed-loop workaround (`reltol=1e-4` and a
+1000 decisions within 22 ns. The former closed-loop workaround (`reltol=1e-4` and a
 10 ns largest step) also resolved every decision at code 7, but it only bounds the step.
