@@ -33,7 +33,8 @@ rsink vref sink_node 10Meg
 * DAC with the comparator on VREF
 * VOUT follows the code through 100 ohm into 47 nF.
 xdac vref06 code0 code1 code2 vref vdd_pin 0 dac
-vclock clock_source 0 pulse(0 {vdd*clocked} 100n 1.5n 1.5n 498.5n 1u)
+* Repeating PWL for exact edge breakpoints, as the clock_buck part
+vclock clock_source 0 pwl(0 0 0.1u 0 0.1015u {vdd*clocked} 0.6u {vdd*clocked} 0.6015u 0 0.85u 0 1.1u 0 1.1015u {vdd*clocked} 1.6u {vdd*clocked} 1.6015u 0 1.85u 0) r=0.85u
 xclock clk clock_source logic 0 sg13g2_buf_1
 vout_source out_source 0 pwl(0 {level(code)} {step_time} {level(code)} {step_time + 1n} {level(next)})
 rout out_source inn 100

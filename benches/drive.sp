@@ -6,8 +6,12 @@
 
 * CLK_BUCK from the platform
 * 1 MHz, 2 ns edges through 50 ohm into a kit buffer; the first rising edge is at 0.5 us.
+* A repeating PWL whose period starts mid-way through the low phase stands in for PULSE.
+* ngspice's PULSE finds its place in the period with a floor that can round down exactly
+* at an edge, and then sets no breakpoint at the end of the rise, so the first step after
+* some edges spans the whole edge (doc/failures/switch-edge-timestep.md).
 .subckt clock_buck OUT VDDL VSS
-Vclk src VSS pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+Vclk src VSS pwl(0 0 0.25u 0 0.5u 0 0.502u {vdd} 1u {vdd} 1.002u 0 1.25u 0) r=0.25u
 Rclk src in 50
 xbuf OUT in VDDL VSS sg13g2_buf_2
 .ends clock_buck

@@ -1,8 +1,8 @@
 * rovmep regulation: mean VOUT against the code, 20 uA sink
 * Closed loop without logic: comparator, DAC, one-shots and stage on the board coil,
 * the code held on the pins, the tracking low-side code, VOUT started at the code.
-* The post script prints vout_error_mv, the mean of VOUT minus the code over whole
-* pulse periods from the second HS pulse to the last.
+* The run ends after the fifth HS pulse. The post script prints vout_error_mv, the mean
+* of VOUT minus the code over whole pulse periods from the second HS pulse to the fifth.
 
 .include ../circuits/rovmep_analog.sp
 .include board.sp
@@ -10,6 +10,7 @@
 
 .param code=4
 .param vcode={0.44 + 0.02*code}
+.csparam hsp_half={vdd/2}
 
 * Supplies
 Vvin vin_src 0 {vin}
@@ -41,7 +42,46 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(xa.HSP) v(vcode_ref)
-tran 100n 90u 0
+
+* Run until HSP falls after its fifth pulse
+* Each breakpoint waits for the next HSP edge. A run that reaches 200 us holds too few
+* pulses, and the post script says so. After a transient that stopped on its own,
+* resume would start a new run, so the loop ends when HSP is not at the awaited edge.
+let last_pulse = 5
+let pulses = 0
+let rising = 1
+stop when v(xa.HSP) gt $&hsp_half
+tran 100n 200u 0
+set run_plot = $curplot
+repeat 12
+  strcmp restarted $curplot $run_plot
+  if $restarted ne 0
+    break
+  end
+  if time[length(time) - 1] ge 200u - 1n
+    break
+  end
+  let high = v(xa.HSP)[length(time) - 1] gt hsp_half
+  if high ne rising
+    break
+  end
+  delete all
+  if rising
+    let pulses = pulses + 1
+    let rising = 0
+    stop when v(xa.HSP) lt $&hsp_half
+  else
+    if pulses ge last_pulse
+      break
+    end
+    let rising = 1
+    stop when v(xa.HSP) gt $&hsp_half
+  end
+  resume
+end
+delete all
+setplot $run_plot
+
 let vout = v(VOUT)
 let hsp = v(xa.HSP)
 let vcode = v(vcode_ref)

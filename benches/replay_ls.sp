@@ -19,7 +19,8 @@ xrvdd vdd_src vdd_pin rail rsrc=2
 vlogic logic 0 {vdd}
 
 * Trigger as the comparator's FIRE, 1 us apart
-vtrig trig_src 0 pulse(0 {vdd} 0.5u 1.5n 1.5n 300n 1u)
+* Repeating PWL for exact edge breakpoints, as the clock_buck part
+vtrig trig_src 0 pwl(0 0 0.25u 0 0.5u 0 0.5015u {vdd} 0.8015u {vdd} 0.803u 0 1.25u 0) r=0.25u
 rtrig trig_src trig_a 1k
 xbtrig trig trig_a logic 0 sg13g2_buf_1
 ctrig trig 0 8f

@@ -175,12 +175,14 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
        one-shot detector thresholds and at high-side turn-on.
      - Serious
      - ``chgtol=1e-16`` holds the step on nodes of a few fF, and the one-shots'
-       latch and detector nodes carry wire estimates. A second cause is open: the
-       kit's junction model returns NaN for a diverged first iterate after a source
-       edge, so 2 of 8 replay runs and the regulation run at typical, code 6, still
-       stop (``failures/switch-edge-timestep.md``).
-     - Row ``replay_ls_stops`` (pending while the second cause is open) and the
-       ``replay_cmp`` rows (met: 1000 decisions with no stop).
+       latch and detector nodes carry wire estimates. The second cause was the
+       bench clock: ngspice's PULSE source dropped the end-of-rise breakpoint at
+       some edges, so the first step after such an edge spanned it, Newton went
+       far off, and the kit's junction model returned NaN. Every long periodic
+       source is now a repeating PWL whose period starts mid-way through the low
+       phase (``failures/switch-edge-timestep.md``).
+     - Row ``replay_ls_stops``: 0 stops at all 8 codes (``signoff sim``,
+       typical). The ``replay_cmp`` rows: 1000 decisions with no stop.
    * - N1
      - The comparator's latch outputs carried unequal loads, a dummy gate on
        fire_out against a NOR input with its channel on an inner node on
@@ -197,17 +199,22 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
      - The offset bench held the reference on 100 kohm and 1 pF, so its kickback
        step was twice the loop's.
      - Moderate
-     - Open. A bench with the dac cell as reference ran at typical, but at 66
-       CPU-s a run it does not fit CI yet.
-     - Pending item ``offset-dac-reference``.
+     - The offset bench drives the comparator's reference from the dac cell at
+       the nearest code, in one transient per run. On the same 4 samples at
+       typical, 0.51 V, it read 0.86 to 0.92 mV lower than the RC reference.
+     - Rows ``comparator_offset`` and ``comparator_offset_mean``
+       (``failures/comparator-offset-reference.md``).
    * - N3
      - The efficiency figure left out the energy stored on the 47 nF between the
        window's two pulses, and the slow run held too few pulses.
      - Moderate
      - The post script adds 1/2 C (V_end^2 - V_start^2) with C read from the
-       board's capacitor in the deck, and each low-side code runs until its 9th
-       pulse.
-     - ``tests/test_efficiency.py``; row ``efficiency`` (pending).
+       board's capacitor in the deck. The bench runs low-side codes 2 and 3 in one
+       transient, each over a window of 4 whole periods after two lead-in pulses,
+       and ends by pulse count.
+     - ``tests/test_efficiency.py``; row ``efficiency``: 82.21 % at typical and
+       81.55 % at slow (``signoff sim``); fast still stops on a clock edge
+       (pending).
    * - N4
      - The low-side one-shot armed from HSP, so a runt HSP gave a full low-side
        time from zero current (-3.4 mA at typical).

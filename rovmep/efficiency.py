@@ -2,12 +2,15 @@
 
 import numpy as np
 
-from .waves import MeasureError, figure, integral, main, progress, pulse_starts, read_wrdata, run_folder, value_at
+from .waves import MeasureError, crossings, figure, integral, main, progress, pulse_starts, read_wrdata, run_folder, value_at
 
 FIRST_PULSE = 2
-PULSES = 6
-LS_CODES = (1, 2, 3, 4)
-COLUMNS = ["time", "hsp", "pin", "pout", "vout", "cout"]
+PULSES = 4
+LOW_SIDE_DELAY = 200e-9
+LS_CODES = (2, 3)
+START_VOUT = 0.5
+START_TOLERANCE = 1e-3
+COLUMNS = ["time", "hsp", "lsp", "pin", "pout", "vout", "cout", "ls0", "ls1", "ls2", "vdd_pin"]
 
 
 def capacitance(columns):
@@ -24,11 +27,53 @@ def stored_energy(columns, start, stop):
     return 0.5 * capacitance(columns) * (v_stop ** 2 - v_start ** 2)
 
 
-def window_energies(columns, first=FIRST_PULSE, pulses=PULSES):
-    """Input, load and stored energy from HS pulse number first to pulse first + pulses."""
+def check_start(columns, vout=START_VOUT, tolerance=START_TOLERANCE):
+    """VOUT must start where the deck sets it; a failed operating point starts it elsewhere."""
+    offset = float(columns["vout"][0] - vout)
+    if abs(offset) > tolerance:
+        raise MeasureError(f"VOUT starts {1000 * offset:+.1f} mV from {vout} V, so the operating point failed")
+
+
+def pin_codes(columns, when):
+    """The low-side code on the pins at the given times, each bit read against half of VDD."""
     time = columns["time"]
+    level = 0.5 * value_at(time, columns["vdd_pin"], when)
+    code = np.zeros(len(when), dtype=int)
+    for bit in range(3):
+        code += (value_at(time, columns[f"ls{bit}"], when) > level).astype(int) << bit
+    return code
+
+
+def code_windows(columns, codes=LS_CODES, first=FIRST_PULSE, pulses=PULSES):
+    """Start and stop of each code's window: its first whole periods from HS pulse number first on."""
     starts = pulse_starts(columns, first + pulses + 1)
-    start, stop = starts[first], starts[first + pulses]
+    codes_at = pin_codes(columns, starts)
+    windows = {}
+    for code in codes:
+        own = np.nonzero(codes_at[first:] == code)[0]
+        if len(own) == 0:
+            raise MeasureError(f"no HS pulse with low-side code {code} from pulse {first} on")
+        begin = first + int(own[0])
+        if begin + pulses >= len(starts):
+            raise MeasureError(f"low-side code {code}: {len(starts) - 1 - begin} whole periods from pulse {begin}, the window needs {pulses}")
+        if np.any(codes_at[begin:begin + pulses] != code):
+            raise MeasureError(f"low-side code {code} changes inside its window from pulse {begin}")
+        windows[code] = (float(starts[begin]), float(starts[begin + pulses]))
+    return windows
+
+
+def lone_low_side_pulses(columns, start, stop, delay=LOW_SIDE_DELAY):
+    """Rising LSP edges from start to stop that no HS pulse started within delay before."""
+    time = columns["time"]
+    hs = crossings(time, columns["hsp"], 0.5 * float(np.max(columns["hsp"])))
+    ls = crossings(time, columns["lsp"], 0.5 * float(np.max(columns["hsp"])))
+    ls = ls[(ls >= start) & (ls < stop)]
+    return [float(edge) for edge in ls if not np.any((hs <= edge) & (hs > edge - delay))]
+
+
+def window_energies(columns, start, stop):
+    """Input, load and stored energy from start to stop."""
+    time = columns["time"]
     return {
         "in": integral(time, columns["pin"], start, stop),
         "load": integral(time, columns["pout"], start, stop),
@@ -44,8 +89,20 @@ def efficiency_pct(energy):
     return 100 * energy_out / energy["in"]
 
 
-def window_efficiency(columns, first=FIRST_PULSE, pulses=PULSES):
-    return efficiency_pct(window_energies(columns, first, pulses))
+def code_efficiencies(columns, codes=LS_CODES):
+    """Efficiency in percent of each low-side code over its own window."""
+    efficiencies = {}
+    for code, (start, stop) in code_windows(columns, codes).items():
+        lone = lone_low_side_pulses(columns, start, stop)
+        if lone:
+            times = ", ".join(f"{1e6 * edge:.2f}" for edge in lone)
+            raise MeasureError(f"low-side code {code}: low-side pulses without an HS pulse at {times} us, inside its window")
+        energy = window_energies(columns, start, stop)
+        efficiencies[code] = efficiency_pct(energy)
+        progress(f"low-side code {code} from {1e6 * start:.2f} to {1e6 * stop:.2f} us: {efficiencies[code]:.2f} % "
+                 f"({1e12 * energy['in']:.1f} pJ in, {1e12 * energy['load']:.1f} pJ to the load, "
+                 f"{1e12 * energy['stored']:+.2f} pJ stored)")
+    return efficiencies
 
 
 def best(efficiencies):
@@ -58,21 +115,9 @@ def best(efficiencies):
 
 def measure(folder=None):
     folder = folder or run_folder()
-    missing = [code for code in LS_CODES if not (folder / f"efficiency_ls{code}.txt").is_file()]
-    if missing:
-        raise MeasureError(f"no run of low-side code {', '.join(map(str, missing))} in {folder}")
-    efficiencies = {}
-    for code in LS_CODES:
-        path = folder / f"efficiency_ls{code}.txt"
-        columns = read_wrdata(path, COLUMNS)
-        try:
-            energy = window_energies(columns)
-            efficiencies[code] = efficiency_pct(energy)
-        except MeasureError as error:
-            raise MeasureError(f"{path.name}: {error}") from None
-        progress(f"low-side code {code}: {efficiencies[code]:.2f} % ({1e12 * energy['in']:.1f} pJ in, "
-                 f"{1e12 * energy['load']:.1f} pJ to the load, {1e12 * energy['stored']:+.2f} pJ stored)")
-    code, value = best(efficiencies)
+    columns = read_wrdata(folder / "efficiency.txt", COLUMNS)
+    check_start(columns)
+    code, value = best(code_efficiencies(columns))
     figure("efficiency_pct", value)
     figure("best_ls_code", code)
 

@@ -1,5 +1,6 @@
 """Comparator offset by bisection."""
 
+import math
 import os
 import re
 import subprocess
@@ -9,19 +10,41 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_VCM = 0.51
-RANGE_V = 0.032
+# Bisection bracket, 64 mV wide
+# It is centred 8 mV below zero, because the mean offset lies near +1.5 mV and a threshold
+# near the centre makes every later step decide the same way, each then after a forced
+# precondition.
+LOW_V = -0.040
+HIGH_V = 0.024
 STEPS = 10
-CLOCK_PERIOD = 1e-6
-FIRST_EDGE = 100e-9
-PRECONDITION_READ = 600e-9
-TRIAL_READ = 1380e-9
-TRIAL_STOP = 1400e-9
+OVERDRIVE_V = 1e-3
+CODE_ZERO = 0.44
+CODE_STEP = 0.02
+CODES = 8
+PROBE_FREQUENCY = 100e6
 
-# Trial lines echoed by the deck
-#   trial APPROACH INDEX INPUT DEC_PRE DEC_TRIAL
-TRIAL_LINE = re.compile(
-    r"^trial\s+(above|below)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+# Clock of the drive.sp clock_buck part
+CLOCK_PERIOD = 1e-6
+FIRST_EDGE = 0.5e-6
+SAMPLE_BEFORE = 5e-9
+READ_AFTER = 300e-9
+POWER_FROM = -50e-9
+POWER_TO = 950e-9
+LEVEL_SET = 100e-9
+
+# Each trial needs one decision, a forced precondition only where the decision before
+# went the wrong way, and one overdrive decision after a fire closes the run.
+MAX_DECISIONS = 3 * STEPS + 3
+
+# Decision kinds, numbered as in the control lines
+KINDS = {1: "above", 2: "below", 3: "fire", 4: "hold", 5: "overdrive"}
+
+# Decision lines echoed by the deck
+#   decision INDEX KIND INPUT SAMPLED DEC
+DECISION_LINE = re.compile(
+    r"^decision\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
+FIGURES = ("reference_mv", "reference_pf", "reference_droop_mv", "decision_ns", "power_nw", "kickback_fc")
 
 
 class OffsetError(Exception):
@@ -29,10 +52,20 @@ class OffsetError(Exception):
 
 
 @dataclass
+class Decision:
+    index: int
+    kind: str
+    dinput: float
+    sampled: float
+    dec: float
+
+
+@dataclass
 class Trial:
     approach: str
     index: int
     dtrial: float
+    sampled: float
     dec_pre: float
     dec_trial: float
 
@@ -51,17 +84,32 @@ def to_float(text, what):
     return value
 
 
-def parse_trials(text):
-    """Return the trials of each approach, in the order they ran."""
-    trials = {"above": [], "below": []}
-    for match in TRIAL_LINE.finditer(text):
-        approach, index, dtrial, dec_pre, dec_trial = match.groups()
-        trials[approach].append(Trial(
-            approach, int(index),
-            to_float(dtrial, f"trial {approach} {index} input"),
-            to_float(dec_pre, f"trial {approach} {index} precondition"),
-            to_float(dec_trial, f"trial {approach} {index} decision")))
-    return trials
+def nearest_code(vcm):
+    """DAC code whose level is nearest the common mode; a tie takes the higher code."""
+    code = math.floor((vcm - CODE_ZERO) / CODE_STEP + 0.5 + 1e-9)
+    if not 0 <= code < CODES or abs(vcm - (CODE_ZERO + code * CODE_STEP)) > CODE_STEP / 2 + 1e-9:
+        raise OffsetError(f"common mode {vcm} V is outside the DAC range")
+    return code
+
+
+def parse_decisions(text):
+    """Return every decision of the run, in clock order."""
+    decisions = []
+    for match in DECISION_LINE.finditer(text):
+        index, kind, dinput, sampled, dec = match.groups()
+        number = int(to_float(index, f"decision index {index!r}"))
+        if kind not in KINDS.values():
+            raise OffsetError(f"decision {number}: unknown kind {kind!r}")
+        if number != len(decisions):
+            raise OffsetError(f"decision {number} out of order, expected {len(decisions)}")
+        decisions.append(Decision(
+            number, kind,
+            to_float(dinput, f"decision {number} input"),
+            to_float(sampled, f"decision {number} sampled input"),
+            to_float(dec, f"decision {number} DEC")))
+    if not decisions:
+        raise OffsetError("no decisions in the ngspice output")
+    return decisions
 
 
 def level(value, vdd, what):
@@ -73,95 +121,262 @@ def level(value, vdd, what):
     raise OffsetError(f"{what}: DEC at {value:.4g} V is not a logic level")
 
 
-def threshold(trials, vdd, approach, span=RANGE_V, steps=STEPS):
-    """Replay one bisection, check each step, and return its final midpoint in volts.
+def trials_of(decisions, vdd, bracket=(LOW_V, HIGH_V)):
+    """Split the decisions into the trials of each approach, each with the decision before it.
 
-    A decision to fire (DEC high) means V(INP) - V(INN) is above the threshold.
+    Forced preconditions must decide as set, and every trial needs a decision before it.
+    """
+    trials = {"above": [], "below": []}
+    previous = None
+    for decision in decisions:
+        if decision.kind in ("fire", "hold"):
+            wanted = decision.kind == "fire"
+            if abs(decision.dinput - bracket[wanted]) > 1e-9:
+                raise OffsetError(
+                    f"decision {decision.index}: {decision.kind} precondition at {decision.dinput:g} V")
+            if level(decision.dec, vdd, f"decision {decision.index} precondition") != wanted:
+                raise OffsetError(f"decision {decision.index}: precondition did not decide as set")
+        elif decision.kind in trials:
+            if previous is None:
+                raise OffsetError(f"decision {decision.index}: a trial without a decision before it")
+            trials[decision.kind].append(Trial(
+                decision.kind, len(trials[decision.kind]), decision.dinput,
+                decision.sampled, previous.dec, decision.dec))
+        previous = decision
+    return trials
+
+
+def threshold(trials, vdd, approach, bracket=(LOW_V, HIGH_V), steps=STEPS):
+    """Replay one bisection, check each step, and return its threshold in volts.
+
+    A decision to fire (DEC high) means V(INP) - V(INN) is above the threshold. The bisection
+    runs on the input as set, and the threshold is the midpoint of the two trials that bound
+    it, each taken at the input sampled before its clock edge. The final midpoint as set
+    and the larger difference between sampled and set input at those two trials follow.
     """
     if len(trials) != steps:
         raise OffsetError(f"{approach}: expected {steps} trials, found {len(trials)}")
-    low, high = -span, span
+    low, high = bracket
+    low_trial = high_trial = None
     fire_before = approach == "above"
     for number, trial in enumerate(trials):
         if trial.index != number:
             raise OffsetError(f"{approach}: trial {trial.index} out of order")
         middle = 0.5 * (low + high)
-        if abs(trial.dtrial - middle) > 1e-6 * span:
+        if abs(trial.dtrial - middle) > 1e-9:
             raise OffsetError(
                 f"{approach} trial {number}: input {trial.dtrial:g} V, bisection expects {middle:g} V")
         if level(trial.dec_pre, vdd, f"{approach} trial {number} precondition") != fire_before:
             raise OffsetError(f"{approach} trial {number}: precondition did not decide as set")
         if level(trial.dec_trial, vdd, f"{approach} trial {number}"):
-            high = middle
+            high, high_trial = middle, trial
         else:
-            low = middle
-    if low == -span or high == span:
+            low, low_trial = middle, trial
+    if low_trial is None or high_trial is None:
         raise OffsetError(
-            f"{approach}: offset outside +-{span * 1e3:.0f} mV, every trial decided the same way")
-    return 0.5 * (low + high)
+            f"{approach}: offset outside {bracket[0] * 1e3:.0f} to {bracket[1] * 1e3:.0f} mV, "
+            "every trial decided the same way")
+    error = max(abs(bound.sampled - bound.dtrial) for bound in (low_trial, high_trial))
+    return 0.5 * (low_trial.sampled + high_trial.sampled), 0.5 * (low + high), error
+
+
+def overdrive_check(decisions, offset_v, vdd):
+    """The run must end with a fire at the overdrive above the threshold, after a fire."""
+    last = decisions[-1]
+    if last.kind != "overdrive" or len(decisions) < 2:
+        raise OffsetError("the run does not end with an overdrive decision")
+    if any(decision.kind == "overdrive" for decision in decisions[:-1]):
+        raise OffsetError("an overdrive decision before the bisections ended")
+    if abs(last.dinput - (offset_v + OVERDRIVE_V)) > 1e-9:
+        raise OffsetError(
+            f"decision {last.index}: overdrive input {last.dinput:g} V, expected {offset_v + OVERDRIVE_V:g} V")
+    if not level(decisions[-2].dec, vdd, f"decision {last.index - 1}"):
+        raise OffsetError(f"decision {last.index}: the overdrive decision does not follow a fire")
+    if not level(last.dec, vdd, f"decision {last.index} overdrive"):
+        raise OffsetError(f"decision {last.index}: no fire at {OVERDRIVE_V * 1e3:g} mV overdrive")
 
 
 def parse_figures(text):
-    """Return the figures the deck echoed after the bisection."""
+    """Return the figures the deck echoed around the bisection."""
     figures = {}
     for name, value in FIGURE_LINE.findall(text):
-        if name in ("decision_ns", "power_nw", "kickback_fc"):
+        if name in FIGURES:
             figures[name] = to_float(value, name)
-    missing = {"decision_ns", "power_nw", "kickback_fc"} - figures.keys()
+    missing = set(FIGURES) - figures.keys()
     if missing:
         raise OffsetError(f"figures missing from the ngspice output: {', '.join(sorted(missing))}")
     return figures
 
 
-def bisection_loop(approach, span, steps):
-    """Control lines of one bisection, preconditioned by a fire (above) or a hold (below)."""
-    precondition = span if approach == "above" else -span
-    return f"""setplot const
-let low = {-span}
-let high = {span}
-let index = 0
-alterparam dpre={precondition}
-repeat {steps}
-  setplot const
-  let middle = (low + high) / 2
-  alterparam dtrial=$&middle
-  reset
-  tran 5n {TRIAL_STOP} 0 50n
-  let vdec_pre = -1
-  let vdec_trial = -1
-  meas tran vdec_pre find v(dec) at={PRECONDITION_READ}
-  meas tran vdec_trial find v(dec) at={TRIAL_READ}
-  set dec_pre = "$&vdec_pre"
-  set dec_trial = "$&vdec_trial"
-  destroy all
-  setplot const
-  echo trial {approach} $&index $&middle $dec_pre $dec_trial
-  if $dec_trial > vhalf
-    let high = middle
-  else
-    let low = middle
+def control(bracket=(LOW_V, HIGH_V), steps=STEPS):
+    """Control lines: one transient, with the VOUT level set between decisions."""
+    return f"""* Reference level and capacitance at {PROBE_FREQUENCY / 1e6:.0f} MHz
+ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
+let reference_pf = imag(1 / v(reference)) / ({2 * math.pi * PROBE_FREQUENCY:.9g}) * 1e12
+echo reference_pf = $&reference_pf
+
+* Settle, then set VOUT from the reference level of the operating point
+stop when time > {LEVEL_SET:g}
+tran 5n {FIRST_EDGE + (MAX_DECISIONS + 1) * CLOCK_PERIOD:g} 0 50n
+let reference_start = v(reference)[0]
+let reference_level = reference_start
+let reference_mv = reference_start * 1e3
+echo reference_mv = $&reference_mv
+let steps = {steps}
+let above_low = {bracket[0]}
+let above_high = {bracket[1]}
+let above_index = 0
+let below_low = {bracket[0]}
+let below_high = {bracket[1]}
+let below_index = 0
+let done = 0
+let decisions = 0
+let kind = 3
+let input = {bracket[1]}
+set kind_name = fire
+
+* Decisions, each read {READ_AFTER * 1e9:.0f} ns after its clock edge
+* VOUT is set against the reference as sampled before the last edge, because the clocked
+* comparator pulls the reference down from its operating point over tens of cycles.
+repeat {MAX_DECISIONS}
+  if done eq 0
+    let vout_level = reference_level - input
+    alter vout_source dc = $&vout_level
+    let edge = {FIRST_EDGE:g} + decisions * {CLOCK_PERIOD:g}
+    let read_time = edge + {READ_AFTER:g}
+    delete all
+    stop when time > $&read_time
+    resume
+    let vdec = v(dec)[length(v(dec)) - 1]
+    let sample_time = edge - {SAMPLE_BEFORE:g}
+    meas tran sampled_reference find v(reference) at=$&sample_time
+    meas tran sampled_output find v(inn) at=$&sample_time
+    let sampled = sampled_reference - sampled_output
+    let reference_level = sampled_reference
+    echo decision $&decisions $kind_name $&input $&sampled $&vdec
+    let fired = vdec gt vhalf
+
+    * Step the bisection that this decision belongs to
+    if kind eq 1
+      if fired
+        let above_high = input
+      else
+        let above_low = input
+      end
+      let above_index = above_index + 1
+    end
+    if kind eq 2
+      if fired
+        let below_high = input
+      else
+        let below_low = input
+      end
+      let below_index = below_index + 1
+    end
+    if kind eq 5
+      let done = 1
+    end
+    let decisions = decisions + 1
+
+    * Pick the next decision
+    * A fire leads into the next trial of the above approach, a hold into the below one.
+    let above_open = above_index lt steps
+    let below_open = below_index lt steps
+    let next = 0
+    if above_open
+      if fired
+        let next = 1
+      end
+    end
+    if below_open
+      if fired eq 0
+        let next = 2
+      end
+    end
+    if next eq 0
+      if above_open
+        let next = 3
+      else
+        if below_open
+          let next = 4
+        else
+          if fired
+            let next = 5
+          else
+            let next = 3
+          end
+        end
+      end
+    end
+    let kind = next
+    if kind eq 1
+      let input = (above_low + above_high) / 2
+      set kind_name = above
+    end
+    if kind eq 2
+      let input = (below_low + below_high) / 2
+      set kind_name = below
+    end
+    if kind eq 3
+      let input = {bracket[1]}
+      set kind_name = fire
+    end
+    if kind eq 4
+      let input = {bracket[0]}
+      set kind_name = hold
+    end
+    if kind eq 5
+      let input = ((above_low + above_high) / 2 + (below_low + below_high) / 2) / 2 + {OVERDRIVE_V}
+      set kind_name = overdrive
+    end
   end
-  let index = index + 1
 end
-let threshold = threshold + (low + high) / 4
+
+* Decision time, power and kickback at the overdrive decision
+let power_end = edge + {POWER_TO:g}
+delete all
+stop when time > $&power_end
+resume
+let power_start = edge + {POWER_FROM:g}
+let kick_start = edge - {SAMPLE_BEFORE:g}
+meas tran t_clock when v(clk)=vhalf rise=1 td=$&power_start
+meas tran t_fire when v(fire)=vhalf rise=1 td=$&power_start
+let decision_ns = (t_fire - t_clock) * 1e9
+meas tran supply_current avg i(vprobe) from=$&power_start to=$&power_end
+let power_nw = supply_current * vdd_value * 1e9
+meas tran kick_charge integ i(vkick) from=$&kick_start to=$&t_fire
+let kickback_fc = -kick_charge * 1e15
+echo decision_ns = $&decision_ns
+echo power_nw = $&power_nw
+echo kickback_fc = $&kickback_fc
+let reference_droop_mv = (reference_level - reference_start) * 1e3
+echo reference_droop_mv = $&reference_droop_mv
 """
 
 
-def deck(header, netlist, vcm, vdd, span=RANGE_V, steps=STEPS):
-    """The ngspice deck with its bisection loop."""
+def deck(header, netlist, vcm, vdd, bracket=(LOW_V, HIGH_V), steps=STEPS):
+    """The ngspice deck with its bisection."""
     board = ROOT / "benches" / "board.sp"
+    drive = ROOT / "benches" / "drive.sp"
     stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    half = 0.5 * vdd
-    bisection = "* Bisection after a fire, then after a hold\nlet threshold = 0\n" + "".join(
-        bisection_loop(approach, span, steps) for approach in ("above", "below"))
+    code = nearest_code(vcm)
+    nominal = CODE_ZERO + code * CODE_STEP
     return f"""* Comparator offset by bisection
-* Measures the input offset of the comparator alone, approached after a fire and after a hold.
+* Input offset of the comparator against the DAC at code {code}, approached after a fire and after a hold.
 .include {header}
 .include {netlist}
 .include {stdcell}
 .include {board}
-.param vcommon={vcm} dtrial=0 dpre=0
-.csparam vhalf={half}
+.include {drive}
+.csparam vhalf={0.5 * vdd}
+.csparam vdd_value={vdd}
+
+* Comparator and its loads
+* The comparator comes first, so that its mismatch draw does not depend on the bench parts.
+xdut clk inp inn fire dec vdd_cmp 0 comparator
+cfire fire 0 10f
+cw_dec dec 0 8f
+xlogic_input dec_n dec logic 0 sg13g2_inv_1
 
 * Supplies
 * A plain source resistance, because the board rail's 20 mohm capacitor branch stalls the timestep near metastability.
@@ -170,53 +385,43 @@ rsupply supply vdd_pin 10
 cdecouple vdd_pin 0 10n
 vprobe vdd_pin vdd_cmp 0
 vlogic logic 0 {{vdd}}
+vref06_source ref06_source 0 0.6
+xref06 ref06_source vref06 refsrc
 
-* Clock through a kit buffer, 1 MHz, 50 % duty
-vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE} 1.5n 1.5n 498.5n {CLOCK_PERIOD})
-xclock clk clock_source logic 0 sg13g2_buf_1
+* Clock
+xclock clk logic 0 clock_buck
 cw_clk clk 0 5f
 
-* Reference behind the DAC tree and its 1 pF
-* The input steps from the precondition level to the trial level 150 ns after the first edge.
-vreference reference_source 0 pwl(0 {{vcommon+dpre}} 250n {{vcommon+dpre}} 252n {{vcommon+dtrial}})
-rtree reference_source reference_cap 100k
-cref reference_cap 0 1p
-vkick reference_cap inp 0
+* Code pins, static through 1 kohm
+* A held pin has no edge to shape, and kit buffers on these pins added a sixth to the run time.
+vcode0 code0_source 0 {vdd * (code & 1)}
+vcode1 code1_source 0 {vdd * (code >> 1 & 1)}
+vcode2 code2_source 0 {vdd * (code >> 2 & 1)}
+rcode0 code0_source code0 1k
+rcode1 code1_source code1 1k
+rcode2 code2_source code2 1k
+
+* Reference from the DAC at the code nearest the common mode
+* The probe current source is zero except in the AC run, which reads the node's capacitance.
+xdac vref06 code0 code1 code2 reference vdd_pin 0 dac
+cw_reference reference 0 10f
+vkick reference inp 0
+iprobe 0 reference dc 0 ac 1
 
 * Output voltage on 47 nF
-vout_source out_source 0 {{vcommon}}
-rout out_source inn 100
-cout inn 0 47n
-
-* Comparator and its loads
-xdut clk inp inn fire dec vdd_cmp 0 comparator
-cfire fire 0 10f
-xlogic_input dec_n dec logic 0 sg13g2_inv_1
+* The control lines set the source between decisions. It starts below the nominal level by
+* the top of the bracket, so the first decision fires, and is set from the operating point
+* before the first edge.
+vout_source out_source 0 dc {nominal - bracket[1]:.6g}
+rout out_source inn 1
+cout inn cout_esr 47n
+rcout cout_esr 0 15m
 
 .control
 set num_threads=1
-save v(dec) v(fire) v(clk) i(vprobe) i(vkick)
+save v(dec) v(fire) v(clk) v(reference) v(inn) i(vprobe) i(vkick)
 
-{bisection}
-* Decision time, power and kickback 1 mV above the threshold
-setplot const
-let overdrive = threshold + 1m
-alterparam dpre=$&overdrive
-alterparam dtrial=$&overdrive
-reset
-tran 5n 2.1u 0 50n
-meas tran t_clock when v(clk)=vhalf rise=2
-meas tran t_fire when v(fire)=vhalf rise=2
-let decision_ns = (t_fire - t_clock) * 1e9
-meas tran supply_current avg i(vprobe) from=1.05u to=2.05u
-let power_nw = supply_current * {vdd} * 1e9
-let t_before = t_clock - 5n
-meas tran kick_charge integ i(vkick) from=$&t_before to=$&t_fire
-let kickback_fc = -kick_charge * 1e15
-echo decision_ns = $&decision_ns
-echo power_nw = $&power_nw
-echo kickback_fc = $&kickback_fc
-.endc
+{control(bracket, steps)}.endc
 .end
 """
 
@@ -232,7 +437,7 @@ def run(directory, vcm, vdd):
         osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
         spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
             f"osdi {osdi / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
-    progress(f"running {path.name} at vcm {vcm} V, vdd {vdd} V")
+    progress(f"running {path.name} at vcm {vcm} V, code {nearest_code(vcm)}, vdd {vdd} V")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=directory,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr
@@ -240,29 +445,35 @@ def run(directory, vcm, vdd):
     if result.returncode != 0:
         raise OffsetError(f"ngspice exited with {result.returncode}, see offset.log")
     for line in text.splitlines():
-        if re.match(r"^\s*error", line, re.I) or "failed!" in line:
+        if re.match(r"^\s*error", line, re.I) or "failed!" in line or "too small" in line:
             raise OffsetError(f"ngspice reported: {line.strip()}")
     return text
 
 
 def evaluate(text, vdd):
     """Return the figures from one run's output."""
-    trials = parse_trials(text)
-    above = threshold(trials["above"], vdd, "above")
-    below = threshold(trials["below"], vdd, "below")
-    figures = {
-        "offset_mv": 0.5 * (above + below) * 1e3,
-        "hysteresis_mv": (above - below) * 1e3,
-    }
+    decisions = parse_decisions(text)
+    trials = trials_of(decisions, vdd)
+    above, above_set, above_error = threshold(trials["above"], vdd, "above")
+    below, below_set, below_error = threshold(trials["below"], vdd, "below")
+    offset_v = 0.5 * (above + below)
+    overdrive_check(decisions, 0.5 * (above_set + below_set), vdd)
     extra = parse_figures(text)
-    figures["decision_ns"] = extra["decision_ns"]
-    figures["power_nw"] = extra["power_nw"]
-    figures["kickback_fc"] = extra["kickback_fc"]
-    figures["kickback_mv"] = extra["kickback_fc"] * 1e-15 / 1e-12 * 1e3
-    if not 0 < figures["decision_ns"] < 500:
-        raise OffsetError(f"decision time {figures['decision_ns']:g} ns is outside the clock-high phase")
-    if figures["power_nw"] <= 0:
-        raise OffsetError(f"supply power {figures['power_nw']:g} nW is not positive")
+    if not 0 < extra["reference_pf"] < 1e3:
+        raise OffsetError(f"reference capacitance {extra['reference_pf']:g} pF is not a capacitance")
+    if not 0 < extra["decision_ns"] < 500:
+        raise OffsetError(f"decision time {extra['decision_ns']:g} ns is outside the clock-high phase")
+    if extra["power_nw"] <= 0:
+        raise OffsetError(f"supply power {extra['power_nw']:g} nW is not positive")
+
+    figures = {
+        "offset_mv": offset_v * 1e3,
+        "hysteresis_mv": (above - below) * 1e3,
+        "decisions": len(decisions),
+        "input_error_mv": max(above_error, below_error) * 1e3,
+    }
+    figures.update(extra)
+    figures["kickback_mv"] = extra["kickback_fc"] / extra["reference_pf"]
     return figures
 
 

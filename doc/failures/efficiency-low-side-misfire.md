@@ -20,6 +20,6 @@ then reads 67.9 %, and code 1 stops with "timestep too small" (node `vin_rail`) 
 at the clock edge at 46.5 us.
 
 Every one of these pulses starts at the breakpoint of the clock source, right after the
-solver has taken steps of 80 to 100 ns across the idle time between pulses. This failure
-is open: you should look at the one-shot's arming latch across that first step after a
-long one, before you trust an efficiency figure of this bench.
+solver has taken steps of 80 to 100 ns across the idle time between pulses. The cause
+was the clock source itself, which lost the breakpoint at the end of some rising edges;
+see "Low-side misfires on the first step after a clock edge" for the fix and the runs.

@@ -1,4 +1,4 @@
-# Search bench run time
+# Search and system bench run time
 
 The search bench cannot reach lock within its 60-minute limit. A 30 us run of the search
 deck at typical (its stop time cut to 30 us, committed circuits, `method=gear reltol=3e-4
@@ -25,5 +25,28 @@ The ring alone shows the same in the load bench at typical: its 1 us run at 580 
 period. The charge tolerance that holds the latch nodes therefore costs the search about
 2.6 times its steps.
 
-This failure is open. The search can run to lock in CI only once a running ring needs far
-fewer steps per period.
+This failure is open.
+
+## Out of reach at the 20-minute run limit
+
+Neither the search nor the system bench can finish within the 20-minute limit of a
+single run, whatever the ring costs, because the closed loop alone costs 6 to 8 CPU-s
+per simulated us at typical (regulation bench, about 20 ms for each of its 300 to 400
+steps per us). The estimates below use the bench load near 10 uW, where a 100 pJ pulse
+comes about every 9 us.
+
+| Bench | Simulated time it needs | CPU time without the ring | With a running ring |
+|---|---|---|---|
+| search, lock at 560 mV at the earliest (codes 7, 6 and 5) | about 345 us | about 2,100 s | 10,000 s or more |
+| search, lock at the load's minimum (codes 7 down to 2) | about 735 us | about 4,400 s | 22,000 s or more |
+| system, start-up from 0 V, one 4-pulse window and the shift-out | about 200 us | 1,200 s or more | 2,700 s or more |
+
+A code change costs about 130 us: VOUT falls 20 mV on 47 nF at about 20 uA (47 us),
+four pulses follow (36 us), and the window holds one pulse and four more (45 us). The
+ring adds 1,525 to 3,460 steps per us (load bench deck at 580 mV, chgtol from the
+default to 1e-16), so each us that it runs costs another 30 to 70 CPU-s.
+
+The three recorded attempts at the search are its 60-minute limit in the 88-minute CI
+run that preceded fa8b61d, the 30 us run above (47 CPU-minutes) and the 20-minute limit
+of the CI rehearsal of fa8b61d. The system bench reached the 20-minute limit at every corner in that rehearsal
+as well. Both rows stay in `signoff/pending` as unmet, with this analysis as their reason.

@@ -1,8 +1,9 @@
 # Closed-loop runs stop with "timestep too small"
 
 Every bench that closes the loop through the comparator, the one-shots and the power
-stage on the board coil could stop with "timestep too small". Two causes were found. The
-first is fixed. The second is a numerical fault of the kit's PSP model and is still open.
+stage on the board coil could stop with "timestep too small". Two causes were found and
+both are fixed: the charge tolerance let the step control ignore latch nodes, and the
+bench's periodic sources lost the breakpoint at the end of some rising edges.
 
 ## How to reproduce a stop
 
@@ -36,50 +37,80 @@ and a 10 ns largest step). The latch and detector nodes of both one-shots also g
 wire estimates of 1 to 3 fF, and the unselected low-side timing capacitors are now
 shorted to the ramp, so their bottom plates have a defined level.
 
-## Cause 2: a NaN inside the PSP model (open)
+## Cause 2: periodic sources lost the end-of-rise breakpoint (fixed)
 
-With cause 1 fixed, the remaining stops fall exactly on an edge of a bench source
-(a breakpoint), while the stage is idle. Newton then fails at every step size down to the
-minimum, and the node named in the message is simply the first one checked. A run with
-invalid floating-point operations trapped (a diagnostic library preloaded into ngspice,
-not part of the project) showed that the first invalid operation after minutes of clean
-stepping is a square root of a negative number (1 - x with x = 1 + 7e-10) inside the
-kit's compiled PSP 103 model. It was evaluated for `xps.XMls1`, the sg13_hv_nmos pull-down
-of the level-up shifter, which is off with VIN on its drain and HSP near 0 V on its gate.
-Once one iterate is NaN, every retry of that time point starts from it.
+With cause 1 fixed, the remaining stops fell on a rising edge of a bench source (CLK_BUCK
+or the replay trigger) while the stage was idle. Three things meet there.
 
-The square root is in the SRH term of the kit's JUNCAP2 junction model,
-`1 - sqrt(1 - two_psistar / (vbi - vjsrh))`, where `vjsrh` is a smooth minimum of the
-junction voltage and its limit `vbi - two_psistar`. The trapped operands were
-two_psistar = 0.0681 V, vbi = 0.668 V and vjsrh = 0.5999 V. The smooth minimum loses the
-small difference to rounding only when the junction voltage is of the order of 1e5 V, so
-the first Newton iterate after the breakpoint put an absurd voltage on a junction of
-that device, and the model returned NaN where a large finite current would have let
-Newton cut the step and recover. A lone sg13_hv_nmos of the same size, swept in DC and
-in transient across zero gate voltage at 1.8 V drain, gave no invalid operation.
+1. At some edges ngspice's PULSE source sets no breakpoint at the end of the rise. The
+   first step after that edge is then a tenth of the step before it, about 8 ns after
+   the 80 ns steps of an idle stretch, and it spans the whole edge. A likely reading of
+   the ngspice source is that the source finds its place in the period with a floor of
+   (t - TD)/PER, which can round down to the previous period exactly at an edge. A small deck of the replay trigger alone (a kit
+   buffer behind 1 kohm, 60 us) reached 5 of its 60 rising edges this way (34.5, 39.5,
+   44.5, 51.5 and 56.5 us), with a first step of 0.46 ns where the others took 0.15 ns.
+2. Across that step the trigger buffer, the high-side one-shot, HSP and the level-up
+   shifter all switch, and the first Newton iterate lands far off: HSP at 75 V and the
+   shifter node at -280 V. The kit's PSP model has no voltage limiting in its Verilog-A,
+   so nothing pulls such an iterate back.
+3. At junction voltages of that size the SRH term of the kit's JUNCAP2 model,
+   `1 - sqrt(1 - two_psistar / (vbi - vjsrh))`, takes the square root of a negative
+   number and returns NaN (the operands trapped in `xps.XMls1`, the shifter's
+   sg13_hv_nmos pull-down, were two_psistar = 0.0681 V, vbi = 0.668 V and
+   vjsrh = 0.5999 V). ngspice evaluates OSDI devices at the last iterate, so every retry
+   of the time point starts from the NaN, down to the minimum step.
 
-| Run (typical, `replay_ls`, final netlists) | Setting | Runs that stopped |
-|---|---|---|
-| one-shots without the power stage (gate loads only) | reltol 3e-4, chgtol 1e-16 | 0 of 4 |
-| whole replay | reltol 3e-4, chgtol 1e-16 | 2 of 8, at trigger edges (56.5 and 67.5 us) |
+Two diagnostic libraries preloaded into ngspice showed this; neither is part of the
+project. One trapped the first invalid floating-point operation. The other logged every
+device evaluation in the transient that saw a node beyond 10 V. In the replay at code 5
+(typical, final netlists, the committed trigger) it logged such iterates at 10 trigger
+edges from 31.5 us on, each on a first step after the edge of 7.9 ns. Nine recovered
+once the step was cut. At the tenth, 56.5 us, the iterate went to NaN, which is the stop.
 
-What was tried on the deterministic stop at 51.5 us of the first-cut stage: `itl4=40`
-(same stop), the KLU solver (stops at 56.5 us), `pivrel=1e-2` (runs through there, but
-the netlist with the new one-shots still stops at 34.5 us), ideal resistors in place of
-every rppd (still stops), no 1 uF rail capacitor (stops at 31.5 us), and trapezoidal
-integration (stops at the end of the low side instead). Each of these only moves the
-stop, so none is used.
+The same first step explains the low-side misfires of the efficiency bench
+(`efficiency-low-side-misfire.md`): an iterate that wanders across a whole clock edge can
+also converge with a latch in the wrong state.
 
-The efficiency bench on the same netlists shows the same instant from another side. In
-its closed loop at typical, the low-side one-shot fired twice at a rising CLK_BUCK edge
-with HSP and HSON below 10 mV, each time right after steps of 80 to 100 ns, and pulled the
-coil to about -5 mA. The second of these is the stop at 46.5 us. The comparator's SR
-latch showed a flip on the first step after a clock edge too (see
-`comparator-stalled-decision.md`). All three point at the first iterate after a source
-edge, not at the circuit.
+The fix is in the bench sources. Every long periodic source (CLK_BUCK in `drive.sp`, the
+replay trigger, the dac bench's clock) is a repeating PWL whose period starts half-way
+through the low phase. Its period boundary is then never at an edge, and every corner
+of every edge is a breakpoint. The three-pulse triggers of the stage and epulse benches
+keep PULSE (see below).
 
-The next steps are to find why the first iterate after a breakpoint diverges on that
-node (the matrix at a first-order step from a breakpoint, with the 1 uF rails and the
-47 nF output against fF nodes), and to report the missing guard in the junction model
-against the kit. The `replay_ls_stops` row stays in
-`signoff/pending` until then.
+| Run (typical, `replay_ls`, final netlists) | Trigger | Runs that stopped | Iterates beyond 10 V |
+|---|---|---|---|
+| codes 4 and 5 | PULSE | 2 of 2 (67.5 and 56.5 us) | at 10 edges before the stop (code 5) |
+| codes 4 and 5 | full-length PWL | 0 of 2 | none |
+| all 8 codes | repeating PWL (committed) | 0 of 8 | not logged |
+
+The regulation run at typical, code 6, which stopped on a CLK_BUCK edge at 67.5 us in the
+CI rehearsal of fa8b61d, ran through with the PWL clock and reads +0.03 mV (`signoff sim`,
+typical, the former 90 us deck).
+
+What was tried before the cause was known: `itl4=40` (same stop), the KLU solver,
+`pivrel=1e-2`, ideal resistors in place of every rppd, no 1 uF rail capacitor and
+trapezoidal integration. Each of these only moved the stop, because each changes the step
+sequence and so which edges lose their breakpoint. `rshunt=1e12` and KLU each let the
+code 5 replay run through once, which shows only that the step sequence changed. None of
+them is used.
+
+## What is still open
+
+Two stops of another kind remain, and neither is cured.
+
+- The efficiency bench at fast stops 1.2 ns into a 2 ns CLK_BUCK source edge
+  (5.0012 us with the PULSE clock, 8.5012 us with the PWL clock). No iterate goes beyond
+  4 V there, so this is not the NaN of cause 2. A likely reading: Newton fails on one
+  step, every retry starts from the failed iterate (OSDI devices are evaluated at the
+  last iterate, not at the last accepted solution), and the step shrinks until the
+  currents of the bench's voltage sources (named in the message, here `vls2#branch`) can
+  no longer meet their absolute tolerance, at steps of 1e-19 s. It has not been traced
+  further.
+- A plain PWL trigger in the stage bench stopped the same way at 2.503 us, at the end of
+  the third trigger fall, after a time point had landed 0.7 fs before that corner. The
+  stage and epulse benches fire only three pulses within 3 us, where no lost breakpoint
+  was seen, so they keep their PULSE triggers.
+
+The missing guard in the junction model stays a hazard for any step that crosses a fast
+edge from far away. The charge tolerance (cause 1) and exact source breakpoints keep the
+steps short where the circuit switches.
