@@ -181,8 +181,8 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
        far off, and the kit's junction model returned NaN. Every long periodic
        source is now a repeating PWL whose period starts mid-way through the low
        phase (``failures/switch-edge-timestep.md``).
-     - Row ``replay_ls_stops``: 0 stops at all 8 codes (``signoff sim``,
-       typical). The ``replay_cmp`` rows: 1000 decisions with no stop.
+     - Row ``replay_ls_stops``: 0 stops at all 8 codes. The ``replay_cmp``
+       rows: 1000 decisions with no stop (CI rehearsal of eb6acf8).
    * - N1
      - The comparator's latch outputs carried unequal loads, a dummy gate on
        fire_out against a NOR input with its channel on an inner node on
@@ -192,9 +192,9 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
      - A mirror of the FIRE NOR, driven by reset_n and fire_out, gives both
        latch outputs the same inner-node input and both inverters the same
        load.
-     - Row ``comparator_offset_mean`` (pending): +1.29 to +1.71 mV at typical.
-       Row ``vout_codes_corners`` met, -0.48 to +3.63 mV over the corners (CI
-       rehearsal of fa8b61d).
+     - Row ``comparator_offset_mean`` met: +0.34 to +0.50 mV at typical with the
+       dac cell as reference. Row ``vout_codes_corners`` met, -0.46 to +3.20 mV
+       over the corners (CI rehearsal of eb6acf8).
    * - N2
      - The offset bench held the reference on 100 kohm and 1 pF, so its kickback
        step was twice the loop's.
@@ -213,8 +213,8 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
        transient, each over a window of 4 whole periods after two lead-in pulses,
        and ends by pulse count.
      - ``tests/test_efficiency.py``; row ``efficiency``: 82.21 % at typical and
-       81.55 % at slow (``signoff sim``); fast still stops on a clock edge
-       (pending).
+       81.55 % at slow (CI rehearsal of eb6acf8); fast still stops on a clock
+       edge (pending).
    * - N4
      - The low-side one-shot armed from HSP, so a runt HSP gave a full low-side
        time from zero current (-3.4 mA at typical).

@@ -65,27 +65,27 @@ oscillator, and it is not meant to clock the core.
 ## Results
 
 These figures come from the run folders of a CI rehearsal (`bash .ci/run` on a clean
-clone of commit fa8b61d, 2026-12-20, 8 cores), except where a row names another run.
+clone of commit eb6acf8, 2026-12-20, 8 cores), except where a row names another run.
 Every figure is from the schematic netlists, because nothing is drawn or extracted yet.
 Rows marked open are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| vout_codes_corners | within 12 mV of the code, 20 uA | +0.56 / +0.21 / -0.06 mV at codes 0, 4, 7 typical; -0.04 / -0.23 / -0.48 mV slow; +3.63 / +2.44 / +0.32 mV fast | met |
-| vout_codes_typical | within 12 mV, all eight codes | -0.06 to +0.56 mV at seven codes; code 6 stops on a clock edge at 67.5 us | open |
-| efficiency | 70 % or more at 10 uW | typical and slow reach the 20-minute run limit; fast stops on a clock edge in each low-side code | open |
+| vout_codes_corners | within 12 mV of the code, 20 uA | +0.65 / +0.27 / -0.15 mV at codes 0, 4, 7 typical; +0.07 / -0.19 / -0.46 mV slow; +3.20 / +2.44 / +1.39 mV fast | met |
+| vout_codes_typical | within 12 mV, all eight codes | -0.15 to +0.65 mV | met |
+| efficiency | 70 % or more at 10 uW | 82.21 % typical, 81.55 % slow (both low-side code 2); fast stops 1.2 ns into a clock edge at 8.5 us | open |
 | epulse_step | 3 % or less at VIN 1.5 V | 1.97 % typical, 1.48 % slow, 2.48 % fast | met |
-| comparator_offset | sigma 4 mV or less | 1.49 to 1.86 mV over 269 of 270 runs; one stops on a clock edge | open |
+| comparator_offset | sigma 4 mV or less | 1.73 to 1.78 mV typical, 1.59 to 1.60 mV slow, 2.12 to 2.36 mV fast, reference from the dac cell | met |
 | shifter_yield | 39 of 40 | 40 of 40 at slow | met |
 | ring_period_slow | above 1 us | 3.63 us | met |
 | quiescent | 350 nW or less | 181 nW (idle 181.1 nW, refresh 0.07 nW) | met |
 | load_mep | 480 to 540 mV | 500 mV, 11.4 uW | met |
-| system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | every corner reaches the 20-minute run limit, because the running ring costs about 6,900 steps per us | open |
-| search_typical | 460 to 560 mV | reaches the 20-minute run limit for the same reason | open |
+| system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | every corner reaches the 20-minute run limit; out of reach there by analysis (`doc/failures/search-run-time.md`) | open |
+| search_typical | 460 to 560 mV | reaches the 20-minute run limit; out of reach there by analysis | open |
 | model, logic and flow rows | | not built yet | open |
-| comparator_offset_mean (own) | within 2 mV at typical | +1.29 / +1.42 / +1.71 mV at 0.44 / 0.51 / 0.58 V; one run short at 0.58 V | open |
-| replay_ls_stops (own) | no stop in 125 pulses at each code | 6 of 8 codes run their 125 pulses; codes 4 and 5 stop on a trigger edge at 67.5 and 56.5 us | open |
-| replay_cmp_stops, _unresolved, _decisions (own) | no stop, every decision resolved, 125 decisions at each code | no stop and no unresolved decision in 1000 decisions at -0.14 to +0.22 mV about the trip point; slowest decision 21.7 ns | met |
+| comparator_offset_mean (own) | within 2 mV at typical | +0.34 / +0.41 / +0.50 mV at 0.44 / 0.51 / 0.58 V | met |
+| replay_ls_stops (own) | no stop in 125 pulses at each code | every code runs its 125 pulses | met |
+| replay_cmp_stops, _unresolved, _decisions (own) | no stop, every decision resolved, 125 decisions at each code | no stop and no unresolved decision in 1000 decisions at -0.13 to +0.19 mV about the trip point; slowest decision 22.5 ns | met |
 | dac_tree (own) | 100 kohm or less | 28.1 / 75.6 / 18.4 kohm (typical, slow, fast) | met |
 | stage_on_time (own) | 16 to 24 ns | 20.1 / 21.2 / 19.4 ns | met |
 | stage_dead_time (own) | 1 ns or less | 0.21 / 0.45 / 0.14 ns | met |
@@ -97,15 +97,17 @@ Rows marked open are listed in `signoff/pending` with their reasons.
 
 The dac bench also prints the VREF error at the earliest instant that the settling rule
 lets a window open after a code step: -2.12 mV after a step from code 3 to 7 and
-+2.73 mV after a step from 7 to 3 at typical (-2.65 / +3.89 mV slow, -1.93 / +1.65 mV
++2.74 mV after a step from 7 to 3 at typical (-2.65 / +3.89 mV slow, -1.93 / +1.65 mV
 fast). These are upper bounds, because VOUT's own climb or fall delays the window.
 
 The closed-loop decks run with the configuration's options alone (gear, reltol 3e-4,
-chgtol 1e-16). A regulation run at typical costs 6 to 8 CPU-seconds per simulated
-microsecond (for example 633 s for the 90 us run at code 0), against 3.0 to 3.7 with the
-former workarounds, because the charge tolerance holds the step on every latch node. The
-whole rehearsal took 74.3 minutes and 485 CPU-minutes on 8 cores (`doc/cpu_time.rst`),
-over the 45-minute aim.
+chgtol 1e-16). CLK_BUCK and the replay trigger are repeating PWL sources, because
+ngspice's PULSE source dropped the breakpoint at the end of some rising edges, and the
+step across such an edge made the runs stop (`doc/failures/switch-edge-timestep.md`). A
+regulation run at typical costs about 4.4 CPU-seconds per simulated microsecond and ends
+after its fifth pulse (233 s at most at typical). The whole rehearsal took 63.0 minutes on 8 cores,
+with 391 CPU-minutes in the runs that finished and four runs cut at their 20-minute limit
+(`doc/cpu_time.rst`), over the 45-minute aim.
 
 ## Commands
 
@@ -118,11 +120,12 @@ Both commands work on a fresh machine of the chip kind and install what they nee
 | `make sim` | runs the whole circuit at typical (the search bench: transistors with the logic in d_cosim) and plots VOUT, the code and the count of each window into `build/sim/search.png` |
 | `make test` | what CI runs: installs, builds the logic image, runs the pytest tests, and runs `signoff run` on every configuration in `signoff/` |
 
-The closed loop runs through at most codes now, but some runs still stop with "timestep
-too small" on a clock or trigger edge (see `doc/failures/switch-edge-timestep.md`). The
-search bench also needs hours, because a running replica ring takes thousands of
-simulator steps per microsecond (`doc/failures/search-run-time.md`). `make sim` plots the
-run up to where it stopped and then exits with an error that says so.
+The closed loop now runs through at typical and slow. At fast the efficiency run still
+stops 1.2 ns into a clock edge (`doc/failures/switch-edge-timestep.md`). The search bench
+needs hours, far more than its 20-minute run limit, because the closed loop costs
+several CPU-seconds per simulated microsecond and a running replica ring thousands of
+steps more (`doc/failures/search-run-time.md`). `make sim` plots the run up to where it
+stopped and then exits with an error that says so.
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45,
 Icarus Verilog and the IHP kit in `$PDK_ROOT`. The last line of a `signoff run` is its

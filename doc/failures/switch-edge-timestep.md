@@ -85,7 +85,8 @@ keep PULSE (see below).
 
 The regulation run at typical, code 6, which stopped on a CLK_BUCK edge at 67.5 us in the
 CI rehearsal of fa8b61d, ran through with the PWL clock and reads +0.03 mV (`signoff sim`,
-typical, the former 90 us deck).
+typical, the former 90 us deck). In the CI rehearsal of eb6acf8 every regulation,
+replay and offset run completed, and so did the efficiency runs at typical and slow.
 
 What was tried before the cause was known: `itl4=40` (same stop), the KLU solver,
 `pivrel=1e-2`, ideal resistors in place of every rppd, no 1 uF rail capacitor and
