@@ -107,10 +107,11 @@ Two stops of another kind remain, and neither is cured.
   currents of the bench's voltage sources (named in the message, here `vls2#branch`) can
   no longer meet their absolute tolerance, at steps of 1e-19 s. A rerun that counted the
   Newton iterations of every time point (a diagnostic library, not part of the project)
-  shows the last accepted point at 8.5012053 us. In the first attempt after it the clock
-  buffer and the comparator's clock nodes swing by up to 2.7 V and settle within 11
-  iterations, but the iterations then run to the limit of 100 while only the rail nodes
-  (1.8 and 1.32 V) still move, by about 1e-9 V. The next attempt for this failure is the
+  shows the last accepted point at 8.5012053 us. An earlier attempt, to 8.5014 us, swung
+  the clock buffer and the comparator's clock nodes by up to 2.7 V in its first
+  iterations. Every attempt after the last accepted point runs to the limit of 100
+  iterations. In the one logged in full, only the rail nodes (1.8 and 1.32 V) were still
+  moving after 24 iterations, by about 1e-9 V. The next thing to examine is the
   branch-current test of the bench's sources against the rail capacitors at short steps.
 - A plain PWL trigger in the stage bench stopped the same way at 2.503 us, at the end of
   the third trigger fall, after a time point had landed 0.7 fs before that corner. The
