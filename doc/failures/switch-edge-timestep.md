@@ -111,7 +111,10 @@ Two stops of another kind remain, and neither is cured.
   the clock buffer and the comparator's clock nodes by up to 2.7 V in its first
   iterations. Every attempt after the last accepted point runs to the limit of 100
   iterations. In the one logged in full, only the rail nodes (1.8 and 1.32 V) were still
-  moving after 24 iterations, by about 1e-9 V. The next thing to examine is the
+  moving after 24 iterations, by about 1e-9 V. Two diagnostic reruns cut at 12 us passed
+  the instant: one with `abstol=1e-9`, the other with 10 nF rail capacitors in place of
+  1 uF. Each change also changes the step sequence, so this is only consistent with the
+  reading above, and neither change is used. The next thing to examine is the
   branch-current test of the bench's sources against the rail capacitors at short steps.
 - A plain PWL trigger in the stage bench stopped the same way at 2.503 us, at the end of
   the third trigger fall, after a time point had landed 0.7 fs before that corner. The
