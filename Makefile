@@ -8,10 +8,12 @@ RTL := rtl/rovmep_sync.sv rtl/rovmep_window.sv rtl/rovmep_cycle_counter.sv \
        rtl/rovmep_search.sv rtl/rovmep_test.sv rtl/rovmep_ctrl.sv rtl/rovmep_cosim.sv
 VVP := build/rtl/rovmep_cosim.vvp
 SYSTEM := build/rtl/rovmep_system_cosim.vvp
+DRAWN := level_shifter oneshot_hs
+GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
-.PHONY: all deps rtl lint sim test unit signoff clean
+.PHONY: all deps rtl layout pictures lint sim test unit signoff crossed clean
 
-all: rtl
+all: rtl layout
 
 # Icarus image for d_cosim
 rtl: $(VVP) $(SYSTEM)
@@ -24,6 +26,18 @@ $(SYSTEM): $(RTL) benches/tester.sv benches/system_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s rovmep_system_cosim $^
 
+# Drawn cells from the kit's PCells
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(dir $@)
+	klayout -b -r $< -rd output=$@
+
+# Layout pictures for the datasheet, committed under doc/layout
+# They need a Python with the klayout module, which the venv lacks.
+pictures: $(GDS)
+	$(PYTHON_EXE) layout/png.py $(DRAWN)
+
 lint: $(RTL)
 	verilator --lint-only -Wall --top-module rovmep_cosim $(RTL)
 
@@ -35,13 +49,13 @@ sim: deps rtl
 	PATH=$(CURDIR)/$(VENV):$$PATH $(PYTHON) -m rovmep.simulate --out build/sim
 
 # Everything that CI runs
-test: deps rtl unit signoff
+test: deps rtl layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of every configuration; SIGNOFF OPEN lists what is pending
-signoff: rtl
+signoff: rtl layout
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending
 	@for config in $(CONFIGS); do \
@@ -50,6 +64,10 @@ signoff: rtl
 	done
 	@echo "== CPU time of each bench at each corner"
 	@$(PYTHON) -m rovmep.cputable build/signoff/rovmep
+
+# Block benches at the crossed corners, outside CI (doc/crossed_corners.md)
+crossed: rtl layout
+	PATH=$(CURDIR)/$(VENV):$$PATH scripts/crossed-corners
 
 clean:
 	rm -rf build

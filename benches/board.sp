@@ -19,12 +19,17 @@ Rcout cout_a 0 15m
 .ends board
 
 * Supply rail from the board
-* Source resistance of the storage element, then a 1 uF board capacitor at the pin.
-* The capacitor's 20 mohm ESR is folded into the source resistance: as a node of its
-* own it was named in a 'timestep too small' stop.
+* Source resistance of the storage element, the pad capacitance, and a 1 uF board
+* capacitor behind its mounting inductance and ESR.
+* Keep the capacitor off the pin node. At ps steps a 1 uF capacitor on the pin made the node
+* so stiff that Newton stalled on the nA branch currents of the probes, and its ESR as a
+* node of its own was named in an earlier stop.
 .subckt rail SRC PIN rsrc=0.5
 Rsrc SRC PIN {rsrc}
-Cdec PIN 0 1u
+Cpad PIN 0 1p
+Lesl PIN cdec_a 0.5n
+Resr cdec_a cdec_b 10m
+Cdec cdec_b 0 1u
 .ends rail
 
 * Quiet reference from the platform

@@ -21,8 +21,9 @@ Xload ring_out vout 0 bench_load csc=1 lsc=1
 Xclock_pin clock_buffered clk_dig logic 0 sg13g2_buf_1
 
 * Run length
-* The slow corner ring is about eight times slower, so its run is stretched from the corner's VDD.
-.csparam run_length = {vdd < 1.15 ? 16e-6 : 2.5e-6}
+* The ring's period at 0.44 V follows process and temperature, not VDD, so every run is
+* long enough for the slow ring (3.6 us), also where a slow process meets a high VDD.
+.csparam run_length = 16e-6
 
 .control
 set num_threads=1

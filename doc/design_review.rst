@@ -95,7 +95,12 @@ rows (regulation, efficiency, system, search) run in CI but stay open in
        efficiency at fast is only 71 to 72 %.
      - Moderate
      - One-shot timing from rppd and cap_cmim; switches sized at fast.
-     - Row ``efficiency`` at fast.
+     - Row ``stage_on_time`` at fast reads 19.43 ns and ``stage_efficiency``
+       82.98 % (CI rehearsal of eb6acf8); the drawn one-shot gives 19.88 ns
+       and 82.94 % (``signoff sim`` of the stage bench at fast with the
+       extracted cell). Row ``efficiency`` at fast still stops (pending).
+       The crossed corners move T_HS to 15.9 and 28.0 ns (pending,
+       ``crossed_corners.md``).
    * - R11
      - Small comparator devices give 4.4 mV offset sigma at fast and 0.44 V.
      - Moderate

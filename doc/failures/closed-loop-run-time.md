@@ -52,3 +52,32 @@ slightly higher.
 
 The cost per simulated microsecond is unchanged. It can only fall with fewer switching
 events per clock cycle in the comparator and the power stage.
+
+## What a step costs
+
+The cost of a step was taken apart on a 6 us rerun of the regulation run folder at
+typical, code 4, from the CI rehearsal of eb6acf8, with `rusage all` at its end and
+otherwise the committed deck and options.
+
+| Setting | Accepted | Rejected | Newton iterations | Device loading (s) | Factor and solve (s) |
+|---|---|---|---|---|---|
+| committed (`chgtol=1e-16`, Sparse 1.3) | 2,617 | 1,064 | 11,851 | 31.2 | 2.9 |
+| KLU | 2,605 | 1,045 | 11,805 | 29.7 | 2.2 |
+| `itl4=20` or `itl4=40` | 2,617 | 1,064 | 11,851 | unchanged | unchanged |
+| `chgtol=1e-15` | 1,784 | 750 | 8,930 | | |
+| default `chgtol` (10 fC) | 1,072 | 383 | 5,964 | | |
+
+A `perf` profile of a 2 us run of the same folder puts 55 % of the CPU time in the kit's
+PSP103 OSDI model (49 % in its evaluation), 15 % in the maths library that it calls and
+21 % in ngspice itself. The loading of the devices is therefore the cost, and the matrix
+solver is not. A larger iteration limit changes nothing, so every rejected time point is
+rejected for its truncation error and none for the iteration limit. Only the charge
+tolerance moves the count of steps, by about 2.4 times between 1e-16 and the default,
+and "Charge tolerance of the transient runs" shows why 1e-16 must stay.
+
+A switching event costs 40 to 130 steps whatever its speed, because a chain of gates and
+drivers switches one after another at 5 to 10 ps steps. A pulse cycle holds six such
+events (the decision, the level-up shift, HSON, the high-side turn-off, the low-side
+turn-off and the falling clock edge), so a start-up that fires on every clock cycle runs
+at about 1,200 steps or 25 CPU-s per simulated microsecond. A by-hand run of the system
+deck at typical took 5.5 CPU-minutes for each of its first two 10 us of start-up.

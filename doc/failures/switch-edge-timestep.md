@@ -97,7 +97,7 @@ them is used.
 
 ## What is still open
 
-Two stops of another kind remain, and neither is cured.
+Two stops of another kind remained. The first is cured as described below.
 
 - The efficiency bench at fast stops 1.2 ns into a 2 ns CLK_BUCK source edge
   (5.0012 us with the PULSE clock, 8.5012 us with the PWL clock). No iterate goes beyond
@@ -114,8 +114,27 @@ Two stops of another kind remain, and neither is cured.
   moving after 24 iterations, by about 1e-9 V. Two diagnostic reruns cut at 12 us passed
   the instant: one with `abstol=1e-9`, the other with 10 nF rail capacitors in place of
   1 uF. Each change also changes the step sequence, so this is only consistent with the
-  reading above, and neither change is used. The next thing to examine is the
-  branch-current test of the bench's sources against the rail capacitors at short steps.
+  reading above, and neither change is used.
+  A third rerun logged every one of the 1,200 unknowns at each Newton iteration from
+  8.50119 us on. At the attempt to 8.5012084 us (a 3 ps step), no node moves by more than
+  2.4 nV from iteration 5 to 100. The moving nodes are VIN and VDD and the internal bulk
+  nodes of the sg13_hv_pmos devices on them, VIN in one iteration and VDD in the next.
+  The small branch currents swing with them: one of about 3 nA (the VIN ammeter's,
+  between pulses) by 1.2e-10 A, and one of about 1.3 nA (the coil's) by 2e-11 to
+  6e-11 A, each iteration. Their convergence tolerance is reltol times the current plus
+  `abstol`, about 2 pA, so no iterate can pass. At a 3 ps step a 1 uF rail capacitor
+  adds about 5e5 S to its node, so a 2 nV swing of the rail stands for about 1 mA of
+  imbalance, while nothing else in the circuit moves. That points to the solution's
+  numerical floor on a node that the rail capacitor makes stiff, rather than to a
+  device, and the floor is found only where a step shortens while a branch current is a
+  few nA. It is not shown which part of the matrix sets the floor.
+  Fix: the board rail (`rail` in benches/board.sp) now puts the 1 uF capacitor behind its
+  0.5 nH mounting inductance and 10 mohm ESR, with 1 pF of pad capacitance on the pin, so
+  no capacitor of more than a pF sits on a pin node. A by-hand rerun of the efficiency run
+  folders of the CI rehearsal of eb6acf8 with only this change ran through at fast, at
+  78.77 % (code 2), and read 82.21 % at typical as before, in 593 CPU-s against 743 s in
+  CI. Any change moves the step sequence, so the run through at fast is consistent with
+  the reading above and does not prove it.
 - A plain PWL trigger in the stage bench stopped the same way at 2.503 us, at the end of
   the third trigger fall, after a time point had landed 0.7 fs before that corner. The
   stage and epulse benches fire only three pulses within 3 us, where no lost breakpoint
