@@ -8,7 +8,7 @@ RTL := rtl/rovmep_sync.sv rtl/rovmep_window.sv rtl/rovmep_cycle_counter.sv \
        rtl/rovmep_search.sv rtl/rovmep_test.sv rtl/rovmep_ctrl.sv rtl/rovmep_cosim.sv
 VVP := build/rtl/rovmep_cosim.vvp
 SYSTEM := build/rtl/rovmep_system_cosim.vvp
-DRAWN := level_shifter oneshot_hs
+DRAWN := comparator level_shifter oneshot_hs
 GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
 .PHONY: all deps rtl layout pictures lint sim test unit signoff crossed clean

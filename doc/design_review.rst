@@ -89,7 +89,11 @@ rows (regulation, efficiency, system, search) run in CI but stay open in
      - TCODE changes and TEST entry abort the window and clear LOCK; TCODE is
        taken once stable for two cycles; WIN4 is latched at window open.
      - In the logic (``rtl/rovmep_test.sv``, ``rtl/rovmep_window.sv``). The
-       logic bench cases are not built yet (pending).
+       Icarus test ``tests/test_logic_lock.py`` steps TCODE inside an open
+       4-pulse window: the window is dropped, LOCK stays low, and the next
+       capture comes from a window opened at the new code, with 60 counts.
+       With the abort taken out of the window logic the test fails. The
+       model's logic bench cases are not built yet (pending).
    * - R10
      - With rppd and cap_cmim the fast corner still gives T_HS near 16 ns, so
        efficiency at fast is only 71 to 72 %.

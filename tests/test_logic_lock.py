@@ -19,4 +19,4 @@ def test_lock_rule(tmp_path):
     done = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, timeout=120)
     print(done.stdout)
     assert done.returncode == 0
-    assert "7 passed, 0 failed" in done.stdout
+    assert "12 passed, 0 failed" in done.stdout

@@ -41,20 +41,33 @@ module lock_rule_tb;
 
     logic [17:0] first, second;
 
+    task automatic read_count(output logic [17:0] value);
+        @(posedge clk_buck) #10 shift = 1'b1;
+        @(posedge clk_buck);
+        for (int bit_index = 0; bit_index < 18; bit_index++) begin
+            @(posedge clk_buck);
+            value = {value[16:0], sdo};
+        end
+        #10 shift = 1'b0;
+    endtask
+
+    task automatic expect_count(input logic [17:0] value, input string what);
+        // 4 pulses 3 us apart hold 12 us of a 5 MHz ring
+        if (value < 59 || value > 61) begin
+            $display("FAIL: %s: count %0d, 60 expected", what, value);
+            errors++;
+        end else
+            $display("ok: %s", what);
+    endtask
+
     initial begin
         #10 rst_n = 1'b0;
         #2000 rst_n = 1'b1;
 
         // Capture, then read the count
         wait_lock(400, "LOCK rises after a settled 4-pulse window");
-        @(posedge clk_buck) #10 shift = 1'b1;
-        @(posedge clk_buck);
-        for (int bit_index = 0; bit_index < 18; bit_index++) begin
-            @(posedge clk_buck);
-            first = {first[16:0], sdo};
-        end
+        read_count(first);
         expect_lock(1'b0, "LOCK falls once shifting starts");
-        #10 shift = 1'b0;
         repeat (2) @(posedge clk_buck);
         expect_lock(1'b0, "LOCK stays low after the read until a new capture");
         wait_lock(400, "LOCK rises again on the next capture");
@@ -64,12 +77,29 @@ module lock_rule_tb;
         repeat (4) @(posedge clk_buck);
         expect_lock(1'b0, "LOCK falls on a WIN4 change");
         wait_lock(2000, "LOCK rises on a window opened with the new WIN4");
-        // 4 pulses 3 us apart hold 12 us of a 5 MHz ring
-        if (first < 59 || first > 61) begin
-            $display("FAIL: 4-pulse count %0d, 60 expected", first);
+        expect_count(first, "first 4-pulse count");
+
+        // TCODE step inside an open 4-pulse window
+        // The window must be dropped, and only a window opened at the new code may capture.
+        #10 win4 = 1'b1;
+        repeat (4) @(posedge clk_buck);
+        expect_lock(1'b0, "LOCK falls on the WIN4 change back to 4 pulses");
+        wait (dut.window.req === 1'b0);
+        wait (dut.window.req === 1'b1);
+        repeat (4) @(posedge clk_buck);
+        #10 tcode = 3'd3;
+        wait (code === 3'd3);
+        repeat (2) @(posedge clk_buck);
+        if (dut.window.req !== 1'b0) begin
+            $display("FAIL: the window open across the TCODE step was not dropped");
             errors++;
-        end
-        $display("%0d passed, %0d failed", 7 - errors, errors);
+        end else
+            $display("ok: the window open across the TCODE step is dropped");
+        expect_lock(1'b0, "LOCK stays low after the TCODE step");
+        wait_lock(400, "LOCK rises on a window opened at the new code");
+        read_count(second);
+        expect_count(second, "count of the window at the new code");
+        $display("%0d passed, %0d failed", 12 - errors, errors);
         $finish;
     end
 

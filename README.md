@@ -26,13 +26,13 @@ code and shifts the count out.
 
 | Block | File | Supply | Function |
 |---|---|---|---|
-| comparator | `circuits/comparator.sp` | VDD | PMOS-input strong-arm latch; FIRE starts a pulse, DEC is the held decision for the logic |
+| comparator | `circuits/comparator.sp`, drawn | VDD | PMOS-input strong-arm latch; FIRE starts a pulse, DEC is the held decision for the logic |
 | dac | `circuits/dac.sp` | VREF06, VDD | 18 Mohm rhigh string, taps 22 to 29 with 4 pF each, switch tree with 2 pF output decoupling |
-| oneshot_hs | `circuits/oneshot_hs.sp` | VDD | current-starved one-shot for the 20 ns high-side on-time (rppd, cap_cmim) |
+| oneshot_hs | `circuits/oneshot_hs.sp`, drawn | VDD | current-starved one-shot for the 20 ns high-side on-time (rppd, cap_cmim) |
 | oneshot_ls | `circuits/oneshot_ls.sp` | VDD | low-side on-time T_HS (1.5 + 0.5 n) for LS_CODE n, armed by the sensed HS conduction (HSON) |
 | power_stage | `circuits/power_stage.sp` | VIN, VDD | sg13_hv switches, level-up shifter and HS driver on VIN, HSON from the sensed HS gate with a minimum on-time, LS turn-on after LX has fallen, damping switch LX to VOUT |
 | ring | `circuits/ring.sp` | VOUT | replica ring with a NAND enable |
-| level_shifter | `circuits/level_shifter.sp` | VOUT, VDD | subthreshold shifter from the ring to CLK_DIG |
+| level_shifter | `circuits/level_shifter.sp`, drawn | VOUT, VDD | subthreshold shifter from the ring to CLK_DIG |
 | rovmep_analog | `circuits/rovmep_analog.sp` | | the blocks wired together, with wire estimates |
 | rovmep_ctrl | `rtl/` | VDD | search, pulse counter, 18-bit cycle counter, handshake, test mode |
 
@@ -118,7 +118,10 @@ Both commands work on a fresh machine of the chip kind and install what they nee
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole circuit at typical (the search bench: transistors with the logic in d_cosim) and plots VOUT, the code and the count of each window into `build/sim/search.png` |
-| `make test` | what CI runs: installs, builds the logic image, runs the pytest tests, and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | what CI runs: installs, builds the logic image and the drawn cells, runs the pytest tests, and runs `signoff run` on every configuration in `signoff/` |
+| `make layout` | builds the drawn cells into `build/gds/` from their KLayout scripts |
+| `make pictures` | renders the drawn cells into `doc/layout/` (needs `$PYTHON_EXE` with the klayout module) |
+| `make crossed` | runs the block benches at the crossed corners, outside CI (`doc/crossed_corners.md`) |
 
 The closed loop now runs through at typical and slow. At fast the efficiency run still
 stops 1.2 ns into a clock edge (`doc/failures/switch-edge-timestep.md`). The search bench
@@ -137,9 +140,11 @@ SIGNOFF OPEN, and `signoff/pending` lists every open item with its reason.
 | Folder | Contents |
 |---|---|
 | `circuits/` | the analog blocks, one SPICE subcircuit a file |
+| `layout/` | one KLayout script for each drawn cell, and the picture script |
 | `rtl/` | the logic, one SystemVerilog module a file, and the d_cosim wrapper |
 | `benches/` | ngspice benches, board parts, pin drivers, the bench load and the tester |
 | `rovmep/` | Python measurements that the benches' scripts run |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurements, with their own inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, one analog configuration for each drawn cell, the locked limits and the pending list |
+| `scripts/` | dependency installer and the crossed-corner runs |
+| `tests/` | pytest tests of the measurements, with their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review table, CPU table and notes on design failures |

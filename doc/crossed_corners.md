@@ -15,10 +15,11 @@ summary to `build/crossed/`.
 
 ## Results
 
-The figures come from `make crossed` on the working tree that became the commit adding
-this page, with the level shifter and the high-side one-shot extracted from their
-layouts. The shifter bench ran its nominal sample only (`--samples 0`). The comparator's offset
-bench is not in this table yet.
+The figures come from `make crossed` on the working trees of the commits that added this
+page and the drawn comparator. The level shifter and the high-side one-shot were
+extracted from their layouts in every run, and the comparator in the offset runs
+(`scripts/crossed-corners offset`). The shifter and offset benches ran their nominal
+sample only (`--samples 0`).
 
 | Figure | slow_cold_high_supply | fast_hot_low_supply | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|
@@ -29,6 +30,9 @@ bench is not in this table yet.
 | DAC VREF error at code 7 (mV) | -0.04 | -0.12 | -0.07 | +1.13 |
 | shifter delay from 0.44 V (under 200 ns) | 39.1 | 12.6 | 42.1 | 10.7 |
 | ring period at 0.44 V (us) | 3.63 | 0.10 | 3.02 | 0.12 |
+| comparator offset at 0.51 V (mV) | +0.71 | -0.12 | +0.33 | +0.46 |
+| comparator decision (ns) | 17.4 | 26.5 | 39.4 | 16.6 |
+| comparator power (nW) | 284 | 274 | 166 | 461 |
 
 Every other row of the stage bench (dead time, restart current, runt, LX at low-side
 turn-on) is met at all four. The ring row holds at slow and 0 C only, so its short

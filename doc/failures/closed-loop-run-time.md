@@ -80,4 +80,4 @@ drivers switches one after another at 5 to 10 ps steps. A pulse cycle holds six 
 events (the decision, the level-up shift, HSON, the high-side turn-off, the low-side
 turn-off and the falling clock edge), so a start-up that fires on every clock cycle runs
 at about 1,200 steps or 25 CPU-s per simulated microsecond. A by-hand run of the system
-deck at typical took 5.5 CPU-minutes for each of its first two 10 us of start-up.
+deck at typical took 5.5 and 4.5 CPU-minutes for the first two 10 us of its start-up.

@@ -46,6 +46,15 @@ four pulses follow (36 us), and the window holds one pulse and four more (45 us)
 ring adds 1,525 to 3,460 steps per us (load bench deck at 580 mV, chgtol from the
 default to 1e-16), so each us that it runs costs another 30 to 70 CPU-s.
 
+The system bench was then run to its end once, by hand and with no time limit, from the
+typical run folder of the CI rehearsal of eb6acf8. It took 7,230 CPU-s (120 minutes).
+VOUT came within 12 mV of the code at 96.5 us, the window ran from 116.0 to 130.0 us,
+LOCK rose after it, and the tester's read ended at 157.5 us. The post script read a
+start-up of 96.5 us, a mean VOUT 0.12 mV below the code and a count of 88 against 89 ring
+edges, so all three rows hold at typical when the run is allowed to finish. The first
+10 us of start-up took 5.5 CPU-minutes, and each 10 us with the ring running in test mode
+about 10 minutes.
+
 The three recorded attempts at the search are its 60-minute limit in the 88-minute CI
 run that preceded fa8b61d, the 30 us run above (47 CPU-minutes) and the 20-minute limit
 of the CI rehearsal of fa8b61d. The system bench reached the 20-minute limit at every corner in that rehearsal
