@@ -37,6 +37,13 @@ xen RING_EN SHIFT_EN VDDL 0 pins_enable enable=0
 Vvcode vcode_ref 0 {vcode}
 .ic v(VOUT)={vcode}
 
+* Operating point aid
+* At slow, 0 C, the operating point with VOUT held failed in gmin and source stepping
+* once the drawn cells were extracted, and the fallback started VOUT at 0 V. A 1 Tohm shunt
+* on every node (1 pA at 1 V) lets gmin stepping converge. It is a workaround, not a cure
+* (doc/failures/operating-point-silent-failure.md).
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -379,10 +379,10 @@ cw_dec dec 0 8f
 xlogic_input dec_n dec logic 0 sg13g2_inv_1
 
 * Supplies
-* A plain source resistance, because the board rail's 20 mohm capacitor branch stalls the timestep near metastability.
+* The board rail keeps its capacitor off the pin node. A 10 nF capacitor on the pin stalled
+* one fast run 0.9 ns after the first clock edge, as the 1 uF rail did in the efficiency bench.
 vsupply supply 0 {{vdd}}
-rsupply supply vdd_pin 10
-cdecouple vdd_pin 0 10n
+xsupply supply vdd_pin rail rsrc=10
 vprobe vdd_pin vdd_cmp 0
 vlogic logic 0 {{vdd}}
 vref06_source ref06_source 0 0.6
