@@ -62,52 +62,92 @@ RING_OUT stops while the search is locked and idle (about 65 ms at a time), so t
 must have its own continuous clock on VOUT. The ring is a replica of that clock's
 oscillator, and it is not meant to clock the core.
 
+## Drawn core
+
+The comparator, the high-side one-shot and the level shifter are drawn. Each comes from
+one short KLayout script in `layout/` that places the kit's PCells one at a time and
+wires them, and each has its own analog configuration in `signoff/` with DRC, LVS,
+extraction and one row on the cell alone. The comparator's input pair is common-centroid
+(ABBA with a dummy at each end), and its two drains carry equal wiring (5.66 and
+5.65 fF). Every bench of `signoff/rovmep.toml` that holds one of these cells simulates it
+from its extracted netlist (capacitance only). The other blocks are simulated from their
+schematics with estimated wire loads.
+
+| Cell | Area | Own row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|---|
+| comparator | 1,421 um2 (68.5 x 20.8 um) | clock edge to DEC at 3 mV overdrive, 0.58 V | 100 ns | 25.2 ns | 57.6 ns | 18.0 ns |
+| oneshot_hs | 1,335 um2 (44.6 x 29.9 um) | HSP width | 16 to 24 ns | 21.08 ns | 22.94 ns | 19.95 ns |
+| level_shifter | 480 um2 (46.0 x 10.4 um) | delay from a 0.44 V ring, slower edge | 200 ns | 16.9 ns | 42.7 ns | 10.5 ns |
+
+Each has zero DRC errors and an LVS match. The pictures are made by `make pictures`.
+
+![comparator](doc/layout/comparator.png)
+![oneshot_hs](doc/layout/oneshot_hs.png)
+![level_shifter](doc/layout/level_shifter.png)
+
 ## Results
 
 These figures come from the run folders of a CI rehearsal (`bash .ci/run` on a clean
-clone of commit eb6acf8, 2026-12-20, 8 cores), except where a row names another run.
-Every figure is from the schematic netlists, because nothing is drawn or extracted yet.
-Rows marked open are listed in `signoff/pending` with their reasons.
+clone of commit 6aa47c5, 2026-12-21, 8 cores), except where a row names another run.
+That rehearsal ended in SIGNOFF FAIL on two rows. The regulation runs at slow lost their
+operating point, and one of the 270 offset runs stopped 0.9 ns after its first clock
+edge. Commit 9cf0350 fixes both (`doc/failures/operating-point-silent-failure.md`, and
+the note on stops, "What is still open"), and the regulation and offset benches were
+then run again at every corner with `signoff sim` in the same clone. The rows marked
+with an asterisk come from those runs. The commit changes no other deck or netlist, and
+ngspice gives the same result for the same deck, so the other figures stand. No full CI
+rehearsal of 9cf0350 was run.
+
+A bench that holds the comparator, the high-side one-shot or the level shifter simulates
+it from its extracted layout, and every other block from its schematic. Rows marked open
+are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| vout_codes_corners | within 12 mV of the code, 20 uA | +0.65 / +0.27 / -0.15 mV at codes 0, 4, 7 typical; +0.07 / -0.19 / -0.46 mV slow; +3.20 / +2.44 / +1.39 mV fast | met |
-| vout_codes_typical | within 12 mV, all eight codes | -0.15 to +0.65 mV | met |
-| efficiency | 70 % or more at 10 uW | 82.21 % typical, 81.55 % slow (both low-side code 2); fast stops 1.2 ns into a clock edge at 8.5 us | open |
-| epulse_step | 3 % or less at VIN 1.5 V | 1.97 % typical, 1.48 % slow, 2.48 % fast | met |
-| comparator_offset | sigma 4 mV or less | 1.73 to 1.78 mV typical, 1.59 to 1.60 mV slow, 2.12 to 2.36 mV fast, reference from the dac cell | met |
+| vout_codes_corners * | within 12 mV of the code, 20 uA | +0.98 / +0.62 / +0.31 mV typical; +0.72 / +0.35 / +0.10 mV slow; +3.30 / +2.71 / +1.96 mV fast (codes 0, 4, 7) | met |
+| vout_codes_typical * | within 12 mV, all eight codes | +0.31 to +1.06 mV | met |
+| efficiency | 70 % or more at 10 uW | 81.89 % typical, 81.37 % slow, 78.08 % fast (low-side code 2 at each) | met |
+| efficiency_typical_stretch | 80 % at typical | 81.89 % | met |
+| epulse_step | 3 % or less at VIN 1.5 V | 1.96 % typical, 1.45 % slow, 2.35 % fast | met |
+| comparator_offset * | sigma 4 mV or less | 1.99 to 2.05 mV typical, 1.84 to 1.86 mV slow, 2.27 to 2.47 mV fast, 30 samples at 0.44, 0.51 and 0.58 V, reference from the dac cell | met |
 | shifter_yield | 39 of 40 | 40 of 40 at slow | met |
 | ring_period_slow | above 1 us | 3.63 us | met |
-| quiescent | 350 nW or less | 181 nW (idle 181.1 nW, refresh 0.07 nW) | met |
-| load_mep | 480 to 540 mV | 500 mV, 11.4 uW | met |
-| system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | every corner reaches the 20-minute run limit; out of reach there by analysis (`doc/failures/search-run-time.md`) | open |
-| search_typical | 460 to 560 mV | reaches the 20-minute run limit; out of reach there by analysis | open |
+| quiescent | 350 nW or less | 255.6 nW | met |
+| load_mep | 480 to 540 mV | 500 mV | met |
+| system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | every corner reaches the 20-minute run limit. A by-hand run at typical with no limit (the eb6acf8 run folder, schematic cells, 120 CPU-minutes) read 96.5 us, -0.12 mV and -1 count | open, out of reach at 20 minutes |
+| search_typical | 460 to 560 mV | reaches the 20-minute run limit; out of reach there by analysis (`doc/failures/search-run-time.md`) | open |
 | model, logic and flow rows | | not built yet | open |
-| comparator_offset_mean (own) | within 2 mV at typical | +0.34 / +0.41 / +0.50 mV at 0.44 / 0.51 / 0.58 V | met |
+| comparator_offset_mean (own) * | within 2 mV at every corner | +0.43 to +0.50 mV typical, +0.65 to +0.86 mV slow, +0.08 to +0.43 mV fast | met |
 | replay_ls_stops (own) | no stop in 125 pulses at each code | every code runs its 125 pulses | met |
-| replay_cmp_stops, _unresolved, _decisions (own) | no stop, every decision resolved, 125 decisions at each code | no stop and no unresolved decision in 1000 decisions at -0.13 to +0.19 mV about the trip point; slowest decision 22.5 ns | met |
+| replay_cmp_stops, _unresolved, _decisions (own) | no stop, every decision resolved, 125 decisions at each code | no stop and no unresolved decision in 1000 decisions | met |
 | dac_tree (own) | 100 kohm or less | 28.1 / 75.6 / 18.4 kohm (typical, slow, fast) | met |
-| stage_on_time (own) | 16 to 24 ns | 20.1 / 21.2 / 19.4 ns | met |
-| stage_dead_time (own) | 1 ns or less | 0.21 / 0.45 / 0.14 ns | met |
+| stage_on_time (own) | 16 to 24 ns | 20.6 / 21.7 / 19.9 ns | met |
+| stage_dead_time (own) | 1 ns or less | 0.21 / 0.46 / 0.15 ns | met |
 | stage_restart_current (own) | within 50 uA | under 5 nA | met |
 | stage_runt_low_side (own) | no LSP after a 2 ns HSP runt | 0 ns at every corner | met |
-| stage_ls_turn_on (own) | LX -1 to 0.3 V at LS turn-on | -0.46 / -0.50 / -0.46 V | met |
-| stage_efficiency (own) | 80 % or more, one pulse | 83.8 / 81.9 / 83.0 % | met |
-| powerup_vout (own) | 100 mV or less | 1.9 / 3.2 / 2.0 mV | met |
+| stage_ls_turn_on (own) | LX -1 to 0.3 V at LS turn-on | -0.47 / -0.49 / -0.47 V | met |
+| stage_efficiency (own) | 80 % or more, one pulse | 83.8 / 81.8 / 83.0 % | met |
+| powerup_vout (own) | 100 mV or less | 5.8 / 5.3 / 5.7 mV | met |
 
 The dac bench also prints the VREF error at the earliest instant that the settling rule
-lets a window open after a code step: -2.12 mV after a step from code 3 to 7 and
-+2.74 mV after a step from 7 to 3 at typical (-2.65 / +3.89 mV slow, -1.93 / +1.65 mV
+lets a window open after a code step: -2.19 mV after a step from code 3 to 7 and
++2.66 mV after a step from 7 to 3 at typical (-2.74 / +3.79 mV slow, -1.98 / +1.59 mV
 fast). These are upper bounds, because VOUT's own climb or fall delays the window.
 
-The closed-loop decks run with the configuration's options alone (gear, reltol 3e-4,
-chgtol 1e-16). CLK_BUCK and the replay trigger are repeating PWL sources, because
-ngspice's PULSE source dropped the breakpoint at the end of some rising edges, and the
-step across such an edge made the runs stop (`doc/failures/switch-edge-timestep.md`). A
-regulation run at typical costs about 4.4 CPU-seconds per simulated microsecond and ends
-after its fifth pulse (233 s at most at typical). The whole rehearsal took 63.0 minutes on 8 cores,
-with 391 CPU-minutes in the runs that finished and four runs cut at their 20-minute limit
-(`doc/cpu_time.rst`), over the 45-minute aim.
+Both planted faults were caught in that rehearsal. With the low-side enable no longer
+waiting for LX (`tests/faults/ls_enable_without_lx.patch`), stage_ls_turn_on reads
+0.73 V at fast. With a wrong gate net in the level shifter's layout script
+(`tests/faults/shifter_pull_gate.patch`), LVS fails.
+
+The crossed corners, run outside CI, are in `doc/crossed_corners.md`. The high-side
+on-time leaves the stage rows' band when the passives and the transistors sit at
+opposite corners, and that case stands in `signoff/pending`.
+
+The closed-loop decks run with the configuration's options (gear, reltol 3e-4, chgtol
+1e-16). CLK_BUCK and the replay trigger are repeating PWL sources, and no board
+capacitor sits on a pin node (`doc/failures/switch-edge-timestep.md`). The rehearsal took
+75.7 minutes on 8 cores, with 483 CPU-minutes in the runs that finished and four runs cut
+at their 20-minute limit (`doc/cpu_time.rst`), over the 45-minute aim.
 
 ## Commands
 
@@ -123,15 +163,15 @@ Both commands work on a fresh machine of the chip kind and install what they nee
 | `make pictures` | renders the drawn cells into `doc/layout/` (needs `$PYTHON_EXE` with the klayout module) |
 | `make crossed` | runs the block benches at the crossed corners, outside CI (`doc/crossed_corners.md`) |
 
-The closed loop now runs through at typical and slow. At fast the efficiency run still
-stops 1.2 ns into a clock edge (`doc/failures/switch-edge-timestep.md`). The search bench
-needs hours, far more than its 20-minute run limit, because the closed loop costs
+Every closed-loop run of the regulation and efficiency benches runs through at every
+corner. The system bench needs about two hours at typical and the search bench more,
+far more than their 20-minute run limit, because the closed loop costs
 several CPU-seconds per simulated microsecond and a running replica ring thousands of
 steps more (`doc/failures/search-run-time.md`). `make sim` plots the run up to where it
 stopped and then exits with an error that says so.
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45,
-Icarus Verilog and the IHP kit in `$PDK_ROOT`. The last line of a `signoff run` is its
+Icarus Verilog, KLayout, Magic, Netgen and the IHP kit in `$PDK_ROOT`. The last line of a `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. While parts are open, the run ends in
 SIGNOFF OPEN, and `signoff/pending` lists every open item with its reason.
 

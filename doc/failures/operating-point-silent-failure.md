@@ -15,3 +15,21 @@ that reason, although they had saved 7 % of the time in a 7 us run.
 The post scripts of the regulation and efficiency benches now check that VOUT starts
 within 1 mV of the value that the deck sets, and fail otherwise. You should look for
 "Transient op started" in the log of any closed-loop run whose figure looks wrong.
+
+## With the drawn cells extracted
+
+The CI rehearsal of 6aa47c5 hit the same failure at slow, codes 0, 4 and 7, and the
+post script stopped each run as it should (VOUT started 443, 519 and 579 mV from the
+code). Trial operating points of the slow code 0 run folder showed that the outcome
+turns on the numerical path and not on one cell. It failed with every drawn cell
+extracted and with the old rail, and also with only the comparator extracted. It
+succeeded with all three drawn cells as schematics and the old rail, with the old
+schematics and the new rail, and with only the one-shot or only the level shifter
+extracted. Coupling capacitors and the rail's inductor do nothing at DC, so the gmin
+stepping at 0 C and ss is marginal here, and any change to the matrix can tip it.
+A larger iteration limit (`itl1=500`) and more gmin and source steps did not help.
+
+The regulation deck now sets `.option rshunt=1e12`, a 1 Tohm shunt from every node to
+ground (1 pA at 1 V). With it, gmin stepping converged at slow, codes 0, 4 and 7, and VOUT
+started at the code. This is a workaround for a weak operating point, not a cure, and
+the check in the post script stays. Only the regulation deck carries it.

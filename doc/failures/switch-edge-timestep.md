@@ -135,6 +135,11 @@ Two stops of another kind remained. The first is cured as described below.
   78.77 % (code 2), and read 82.21 % at typical as before, in 593 CPU-s against 743 s in
   CI. Any change moves the step sequence, so the run through at fast is consistent with
   the reading above and does not prove it.
+  The offset bench had its own supply, 10 ohm and 10 nF at the pin with a 0 V ammeter to
+  the comparator. In the CI rehearsal of 6aa47c5 one of its 270 runs (fast, 0.51 V,
+  sample 30) stopped 0.9 ns after the first clock edge with steps of 6e-20 s. Its supply
+  now goes through the board rail, and a by-hand rerun of that run folder with only this
+  change made all 26 decisions.
 - A plain PWL trigger in the stage bench stopped the same way at 2.503 us, at the end of
   the third trigger fall, after a time point had landed 0.7 fs before that corner. The
   stage and epulse benches fire only three pulses within 3 us, where no lost breakpoint
