@@ -4,14 +4,15 @@ VENV := build/venv/bin
 PYTHON := $(VENV)/python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RTL := rtl/rovmep_sync.sv rtl/rovmep_window.sv rtl/rovmep_cycle_counter.sv \
-       rtl/rovmep_search.sv rtl/rovmep_test.sv rtl/rovmep_ctrl.sv rtl/rovmep_cosim.sv
+RTL := rtl/rovmep_clock_gate.sv rtl/rovmep_sync.sv rtl/rovmep_window.sv \
+       rtl/rovmep_cycle_counter.sv rtl/rovmep_energy_table.sv rtl/rovmep_search.sv \
+       rtl/rovmep_test.sv rtl/rovmep_ctrl.sv rtl/rovmep_cosim.sv
 VVP := build/rtl/rovmep_cosim.vvp
 SYSTEM := build/rtl/rovmep_system_cosim.vvp
 DRAWN := comparator level_shifter oneshot_hs
 GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
-.PHONY: all deps rtl layout pictures lint sim test unit signoff crossed clean
+.PHONY: all deps rtl layout pictures lint sim test unit signoff crossed energy-table clean
 
 all: rtl layout
 
@@ -68,6 +69,10 @@ signoff: rtl layout
 # Block benches at the crossed corners, outside CI (doc/crossed_corners.md)
 crossed: rtl layout
 	PATH=$(CURDIR)/$(VENV):$$PATH scripts/crossed-corners
+
+# Pulse-energy scale table of the search from epulse runs at typical, outside CI
+energy-table: deps layout
+	$(PYTHON) -m rovmep.energy_table
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 * Level shifter cell delay from a 0.44 V ring
 .include ../circuits/ring.sp
-.include bench_load.sp
 
 * Supplies
 Vlogic logic_source 0 {vdd}
@@ -17,8 +16,10 @@ Xbuffer_shift shift_en enable_in logic 0 sg13g2_buf_1
 * Ring, shifter and their loads
 Xring ring_en ring_out vout 0 ring
 Xshifter ring_out shift_en clk_dig vout logic 0 level_shifter
-Xload ring_out vout 0 bench_load csc=1 lsc=1
 Xclock_pin clock_buffered clk_dig logic 0 sg13g2_buf_1
+
+* RING_OUT pin load estimate, 20 fF of top-level wire and a 5 fF gate input
+Cpin_ring ring_out 0 25f
 
 * Output threshold
 .csparam half_vdd = {vdd/2}

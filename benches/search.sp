@@ -1,6 +1,6 @@
 * rovmep search on transistors
 * Every analog block on transistors with the logic in d_cosim, normal mode, 4-pulse
-* windows, the bench load on RING_OUT, started from 580 mV settled at code 7.
+* windows, the bench load with its own ring on VOUT, started from 580 mV settled at code 7.
 * The run stops just after LOCK rises; the post script prints code_mv, the code at
 * which the search locks, and each decision of the search against the load's energy per
 * cycle at the two codes it compared.
@@ -23,27 +23,25 @@ xref ref_src VREF06 refsrc
 * Controller, coil and bench load
 xa VIN VDD 0 VREF06 LX VOUT CLK_BUCK CODE0 CODE1 CODE2 LS0 LS1 LS2 RING_EN SHIFT_EN RING_OUT CLK_DIG DEC rovmep_analog
 xboard LX VOUT board
-xload RING_OUT VOUT 0 bench_load
+* The load's logic supply rises after the operating point, so that its ring starts from rest.
+Vload_logic load_logic 0 pwl(0 0 20n 0 21.5n {vdd})
+xload load_logic VOUT 0 bench_load
 
 * Bench load on its own supply, swept over the codes
-* A second ring, shifter and bench load, wired as in the load bench, run from a source that
+* A second bench load with its own ring, wired as in the load bench, run from a source that
 * steps from 580 mV down to 440 mV over the first 21.5 us, beside the closed loop. Each step
-* holds 11 to 16 ring periods at typical.
+* holds 11 to 16 ring periods at typical. Its logic supply falls after the sweep, which stops
+* its ring for the rest of the run.
 Vload_supply load_source 0 pwl(0 0.58 1.5u 0.58 1.51u 0.56 3u 0.56 3.01u 0.54 5u 0.54 5.01u 0.52
 + 7u 0.52 7.01u 0.50 9.5u 0.50 9.51u 0.48 12.5u 0.48 12.51u 0.46 16.5u 0.46 16.51u 0.44)
 Rload_supply load_source load_vout 1
-Vload_enable load_enable_source 0 pwl(0 0 20n 0 21.5n {vdd} 21.5u {vdd} 21.5015u 0)
-Rload_enable load_enable_source load_enable_in 100
-Xload_buffer_ring load_ring_en load_enable_in VDDL 0 sg13g2_buf_1
-Xload_buffer_shift load_shift_en load_enable_in VDDL 0 sg13g2_buf_1
-Xload_ring load_ring_en load_ring load_vout 0 ring
-Xload_shifter load_ring load_shift_en load_clk_dig load_vout VDDL 0 level_shifter
-Xload_sweep load_ring load_vout 0 bench_load
-Xload_clock_pin load_clock_buffered load_clk_dig VDDL 0 sg13g2_buf_1
+Vsweep_logic sweep_logic_source 0 pwl(0 0 20n 0 21.5n {vdd} 21.5u {vdd} 21.5015u 0)
+Rsweep_logic sweep_logic_source sweep_logic 2
+Xload_sweep sweep_logic load_vout 0 bench_load
 .csparam sweep_end=21.5u
 
 * Logic in normal mode
-xlogic CLK_BUCK CLK_DIG RST_N DEC TEST TCODE0 TCODE1 TCODE2 WIN4 SHIFT
+xlogic CLK_BUCK CLK_DIG RST_N DEC TEST TCODE0 TCODE1 TCODE2 WIN4 SHIFT LS0 LS1 LS2
 + CODE0 CODE1 CODE2 RING_EN SHIFT_EN SDO LOCK WINDOW VDDL 0 rovmep_logic
 Cpin_sdo SDO 0 5f
 Cpin_lock LOCK 0 5f
@@ -70,7 +68,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(CODE0) v(CODE1) v(CODE2) v(LOCK) v(WINDOW) v(RING_OUT) v(lock_late)
-save v(load_source) v(load_ring) i(Vload_supply)
+save v(load_source) v(xload_sweep.clock) i(Vload_supply)
 stop when v(lock_late) > 0.5
 tran 100n 1500u 0
 let vout = v(VOUT)
@@ -87,7 +85,7 @@ let inside = time le sweep_end
 let last = mean(inside) * length(time) - 1
 let sweep_time = time[0,$&last]
 let sweep_supply = v(load_source)[0,$&last]
-let sweep_ring = v(load_ring)[0,$&last]
+let sweep_ring = v(xload_sweep.clock)[0,$&last]
 let sweep_current = -i(Vload_supply)[0,$&last]
 set run_plot = $curplot
 setplot new

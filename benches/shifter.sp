@@ -1,7 +1,6 @@
 * Level shifter from a 0.44 V ring
 * Shifter driven by the ring on a 0.44 V bench supply, both enabled through kit buffers, output on a kit buffer input.
 * The delay runs from the ring edge at VOUT/2 to the output edge at VDD/2; pass needs both edges under 200 ns.
-.include bench_load.sp
 
 * Supplies
 Vlogic logic_source 0 {vdd}
@@ -18,8 +17,10 @@ Xbuffer_shift shift_en enable_in logic 0 sg13g2_buf_1
 * Ring, shifter and their loads
 Xring ring_en ring_out vout 0 ring
 Xshifter ring_out shift_en clk_dig vout logic 0 level_shifter
-Xload ring_out vout 0 bench_load csc=1 lsc=1
 Xclock_pin clock_buffered clk_dig logic 0 sg13g2_buf_1
+
+* RING_OUT pin load estimate, 20 fF of top-level wire and a 5 fF gate input
+Cpin_ring ring_out 0 25f
 
 * Run length
 * The ring's period at 0.44 V follows process and temperature, not VDD, so every run is

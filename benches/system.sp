@@ -24,7 +24,7 @@ xboard LX VOUT board
 Isink VOUT 0 50u
 
 * Logic and tester
-xlogic CLK_BUCK CLK_DIG RST_N DEC TEST TCODE0 TCODE1 TCODE2 WIN4
+xlogic CLK_BUCK CLK_DIG RST_N DEC TEST TCODE0 TCODE1 TCODE2 WIN4 LS0 LS1 LS2
 + CODE0 CODE1 CODE2 RING_EN SHIFT_EN SDO LOCK WINDOW SHIFT DONE VDDL 0 rovmep_logic_tester
 Cpin_sdo SDO 0 5f
 Cpin_lock LOCK 0 5f

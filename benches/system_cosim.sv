@@ -1,7 +1,7 @@
 // rovmep logic with the tester, for ngspice d_cosim
 `timescale 1ns / 1ps
 module rovmep_system_cosim (
-    input  logic [8:0] din,
+    input  logic [11:0] din,
     output logic [9:0] dout
 );
     logic [6:0] logic_out;
@@ -9,14 +9,14 @@ module rovmep_system_cosim (
 
     // Icarus hosts one design in each ngspice run, so the tester shares the logic's image
     rovmep_tester tester (
-        .clk_buck (din[8]),
+        .clk_buck (din[11]),
         .lock     (logic_out[0]),
         .shift    (shift),
         .done     (done)
     );
 
     rovmep_cosim logic_image (
-        .din  ({din, shift}),
+        .din  ({din[11:3], shift, din[2:0]}),
         .dout ({logic_out, window})
     );
 

@@ -267,3 +267,51 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
        follows the ripple phase.
      - Bench ``search`` (pending: it cannot reach a decision within its run
        limit).
+   * - N10
+     - Every register of the logic was clocked on every cycle: 161 flip-flops,
+       138 of them on CLK_BUCK, none gated. The logic_power bench reads 10.9 uW
+       locked and idle on that logic, against the controller's 350 nW.
+     - Serious
+     - Kit clock gates (sg13g2_lgcp_1) for each register group. Locked and idle,
+       only the root gate sees CLK_BUCK and it passes only after pulse
+       decisions, which the repeat timer counts, so the repeat interval is
+       2^16 pulses. TEST wakes the gates directly. The CLK_DIG counter is gated
+       outside the handshake. The locked logic now reads 200.0 nW, still over
+       the own 100 nW limit, because the register set leaks 123 nW
+       (``failures/logic-idle-power.md``).
+     - Own row ``logic_idle_power`` (bench ``logic_power``, pending); Icarus
+       test ``clock_gating_tb``.
+   * - N11
+     - Raw counts were compared, but the pulse energy rises as VOUT falls, so a
+       load with twice the bench load's leakage locked two codes below its
+       minimum at 1.5 V.
+     - Serious
+     - The counter drops round(1024 (1 - E(7)/E(code))) ring edges in every 1024
+       while the search counts, from a table on CODE and LS_CODE generated from
+       epulse runs at typical (``rtl/rovmep_energy_table.sv``), so two codes'
+       counts compare as cycles per unit of pulse energy. Test mode counts
+       every edge.
+     - Icarus test ``energy_weight_tb``, with counts at code 6 just under and
+       just over the weighted threshold.
+   * - N12
+     - RING_EN and SHIFT_EN stayed high through the whole search and test mode,
+       about 0.7 uW at 0.50 V.
+     - Moderate
+     - RING_EN and SHIFT_EN rise at the no-fire decision that starts settling and
+       drop at the capture or once a dropped window's handshake is over. The
+       bench load has its own ring on VOUT.
+     - Icarus test ``ring_window_tb``; row ``load_mep`` with the load's own ring.
+   * - N13
+     - After a capture in normal mode the window returned to READY, so the next
+       pulse opened a window that the search's restart then aborted.
+     - Minor
+     - After a capture the window waits for the search's restart in normal mode,
+       and for a new no-fire decision in test mode.
+     - Icarus test ``capture_hold_tb``.
+   * - N14
+     - The counter loaded 0 on the acknowledging edge, so each count was one
+       short (88 against 89 ring edges in the system run).
+     - Minor
+     - The acknowledging edge counts as the first.
+     - Icarus test ``count_exact_tb``, against the ring edges inside each window
+       at both ends.

@@ -10,8 +10,7 @@ module rovmep_sync #(
 );
     logic [WIDTH-1:0] meta;
 
-    // The CLK_BUCK domain runs on the falling edge, mid-way between decisions
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             meta <= '0;
             q    <= '0;

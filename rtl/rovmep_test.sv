@@ -1,43 +1,34 @@
-// Test mode: forced code, captured count, serial read-out
+// Test mode: forced code and LOCK
 `timescale 1ns / 1ps
-module rovmep_test #(
-    parameter int WIDTH = 18
-) (
-    input  logic             clk,
-    input  logic             rst_n,
-    input  logic             test,
-    input  logic [2:0]       tcode,
-    input  logic             win4,
-    input  logic             shift,
-    input  logic             done,
-    input  logic             done_win4,
-    input  logic [WIDTH-1:0] count,
-    output logic [2:0]       code,
-    output logic             restart,
-    output logic             lock,
-    output logic             sdo
+module rovmep_test (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       test,
+    input  logic       test_q,
+    input  logic [2:0] tcode,
+    input  logic       win4,
+    input  logic       shift,
+    input  logic       done,
+    input  logic       done_win4,
+    output logic [2:0] code,
+    output logic       restart,
+    output logic       lock
 );
-    logic [2:0]       tcode_last;
-    logic             tcode_same;
-    logic             test_q, win4_q, shift_q;
-    logic [WIDTH-1:0] register;
+    logic [2:0] tcode_last;
+    logic       tcode_same;
+    logic       win4_q, shift_q;
 
-    assign sdo = register[WIDTH-1];
-
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tcode_last <= '0;
             tcode_same <= 1'b0;
             code       <= '0;
             restart    <= 1'b0;
             lock       <= 1'b0;
-            test_q     <= 1'b0;
             win4_q     <= 1'b0;
             shift_q    <= 1'b0;
-            register   <= '0;
         end else begin
             restart <= 1'b0;
-            test_q  <= test;
             win4_q  <= win4;
             shift_q <= shift;
 
@@ -52,14 +43,8 @@ module rovmep_test #(
                 restart <= 1'b1;
             end
 
-            // Capture while SHIFT is low, shift out MSB first while it is high
-            if (shift)
-                register <= {register[WIDTH-2:0], 1'b0};
-            else if (done)
-                register <= count;
-
             // LOCK: a settled window, opened with the present WIN4, captured with SHIFT low
-            if (!test || (test && !test_q) || restart || (shift && !shift_q) || (win4 != win4_q))
+            if (!test || !test_q || restart || (shift && !shift_q) || (win4 != win4_q))
                 lock <= 1'b0;
             else if (done && !shift)
                 lock <= done_win4 == win4;

@@ -1,40 +1,36 @@
 // Pulse counter and window handshake, CLK_BUCK domain
 `timescale 1ns / 1ps
 module rovmep_window #(
-    parameter int WIDTH   = 18,
-    parameter int SETTLE  = 4,
-    parameter int TIMEOUT = 4096
+    parameter int SETTLE = 4
 ) (
-    input  logic             clk,
-    input  logic             rst_n,
-    input  logic             dec,
-    input  logic             run,
-    input  logic             restart,
-    input  logic             win4,
-    input  logic             ack,
-    input  logic [WIDTH-1:0] count,
-    output logic             req,
-    output logic             busy,
-    output logic             done,
-    output logic             done_win4,
-    output logic [WIDTH-1:0] count_q
+    input  logic clk,
+    input  logic rst_n,
+    input  logic dec,
+    input  logic run,
+    input  logic restart,
+    input  logic hold,
+    input  logic win4,
+    input  logic ack,
+    input  logic timeout,
+    output logic req,
+    output logic ring_en,
+    output logic timing,
+    output logic done,
+    output logic done_win4
 );
     typedef enum logic [2:0] {
-        IDLE, WAIT_NOFIRE, SETTLING, READY, OPEN, CLOSING, DROPPING
+        IDLE, WAIT_NOFIRE, SETTLING, READY, OPEN, CLOSING, HOLDING, DROPPING
     } state_t;
 
-    state_t      state;
-    logic        ack_meta, ack_sync;
-    logic        acked;
-    logic [2:0]  settle_pulses;
-    logic [5:0]  pulses;
-    logic [11:0] timer;
-    logic        win4_q;
-    logic        last_pulse;
-    logic        open_now;
+    state_t     state, next;
+    logic       ack_meta, ack_sync;
+    logic       acked;
+    logic [4:0] pulses;
+    logic       win4_q;
+    logic       settled, last_pulse, open_now;
 
     // Acknowledge synchroniser
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ack_meta <= 1'b0;
             ack_sync <= 1'b0;
@@ -44,103 +40,101 @@ module rovmep_window #(
         end
     end
 
-    assign last_pulse = pulses == (win4_q ? 6'd3 : 6'd31);
-    assign open_now   = dec && !ack_sync &&
-                        (state == READY || (state == SETTLING && settle_pulses == 3'(SETTLE - 1)));
-    assign busy       = state != IDLE;
+    assign settled    = pulses == 5'(SETTLE - 1);
+    assign last_pulse = pulses == (win4_q ? 5'd3 : 5'd31);
+    assign open_now   = dec && !ack_sync && (state == READY || (state == SETTLING && settled));
+    assign timing     = state == OPEN && !acked && !ack_sync;
 
-    // Settle, open on a pulse, close on the Nth pulse after it
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state         <= IDLE;
-            req           <= 1'b0;
-            acked         <= 1'b0;
-            settle_pulses <= '0;
-            pulses        <= '0;
-            timer         <= '0;
-            win4_q        <= 1'b0;
-            done          <= 1'b0;
-            done_win4     <= 1'b0;
-            count_q       <= '0;
+    // Next state
+    // The window opens on the pulse that ends settling and closes on the Nth pulse after it.
+    always_comb begin
+        next = state;
+        if (restart || !run) begin
+            if (req || ack_sync)
+                next = DROPPING;
+            else if (run)
+                next = WAIT_NOFIRE;
+            else
+                next = IDLE;
+        end else if (open_now) begin
+            next = OPEN;
         end else begin
-            done    <= 1'b0;
+            case (state)
+                IDLE:
+                    next = WAIT_NOFIRE;
+                WAIT_NOFIRE:
+                    if (!dec)
+                        next = SETTLING;
+                SETTLING:
+                    if (dec && settled)
+                        next = READY;
+                READY:
+                    ;
+                OPEN:
+                    if (timeout)
+                        next = DROPPING;
+                    else if (dec && last_pulse && (acked || ack_sync))
+                        next = CLOSING;
+                    else if (dec && last_pulse)
+                        next = DROPPING;
+                CLOSING:
+                    if (!ack_sync && hold)
+                        next = HOLDING;
+                    else if (!ack_sync)
+                        next = WAIT_NOFIRE;
+                HOLDING:
+                    ;
+                DROPPING:
+                    if (!ack_sync)
+                        next = WAIT_NOFIRE;
+                default:
+                    next = IDLE;
+            endcase
+        end
+    end
 
-            if (restart || !run) begin
-                // Abort: the count of an open window is spoilt, so it is never captured
-                req           <= 1'b0;
-                acked         <= 1'b0;
-                settle_pulses <= '0;
-                if (!run && !ack_sync && !req)
-                    state <= IDLE;
-                else if (run && !ack_sync && !req)
-                    state <= WAIT_NOFIRE;
-                else
-                    state <= DROPPING;
-            end else if (open_now) begin
+    // State, pulses and handshake
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= IDLE;
+            req       <= 1'b0;
+            ring_en   <= 1'b0;
+            acked     <= 1'b0;
+            pulses    <= '0;
+            win4_q    <= 1'b0;
+            done      <= 1'b0;
+            done_win4 <= 1'b0;
+        end else begin
+            state <= next;
+            done  <= 1'b0;
+
+            // Ring and shifter from the no-fire decision until the handshake is over
+            ring_en <= next == SETTLING || next == READY || next == OPEN ||
+                       next == CLOSING || next == DROPPING;
+
+            if (next == OPEN && state != OPEN) begin
                 req    <= 1'b1;
                 acked  <= 1'b0;
                 pulses <= '0;
-                timer  <= '0;
                 win4_q <= win4;
-                state  <= OPEN;
-            end else begin
-                case (state)
-                    IDLE:
-                        state <= WAIT_NOFIRE;
+            end else if (next != OPEN) begin
+                req <= 1'b0;
+            end
 
-                    WAIT_NOFIRE:
-                        if (!dec) begin
-                            settle_pulses <= '0;
-                            state         <= SETTLING;
-                        end
+            if (state == WAIT_NOFIRE)
+                pulses <= '0;
+            else if (state == SETTLING && dec && !settled)
+                pulses <= pulses + 1'b1;
+            else if (state == OPEN && dec)
+                pulses <= pulses + 1'b1;
 
-                    // The pulse that ends settling may open the window
-                    SETTLING:
-                        if (dec) begin
-                            settle_pulses <= settle_pulses + 1'b1;
-                            if (settle_pulses == 3'(SETTLE - 1) && ack_sync)
-                                state <= READY;
-                        end
+            if (state == OPEN && ack_sync)
+                acked <= 1'b1;
 
-                    READY:
-                        ;
-
-                    OPEN: begin
-                        if (ack_sync)
-                            acked <= 1'b1;
-                        else if (!acked)
-                            timer <= timer + 1'b1;
-
-                        if (!acked && !ack_sync && timer == 12'(TIMEOUT - 1)) begin
-                            req   <= 1'b0;
-                            state <= DROPPING;
-                        end else if (dec) begin
-                            pulses <= pulses + 1'b1;
-                            if (last_pulse) begin
-                                req <= 1'b0;
-                                if (acked || ack_sync)
-                                    state <= CLOSING;
-                                else
-                                    state <= DROPPING;
-                            end
-                        end
-                    end
-
-                    CLOSING:
-                        if (!ack_sync) begin
-                            count_q   <= count;
-                            done_win4 <= win4_q;
-                            done      <= 1'b1;
-                            state     <= READY;
-                        end
-
-                    DROPPING:
-                        if (!ack_sync)
-                            state <= WAIT_NOFIRE;
-
-                    default:
-                        state <= IDLE;
-                endcase
+            // Capture once the stop acknowledgement has returned
+            if (state == CLOSING && !ack_sync && run && !restart) begin
+                done      <= 1'b1;
+                done_win4 <= win4_q;
             end
         end
     end

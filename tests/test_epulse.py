@@ -78,6 +78,15 @@ def test_run_folder(tmp_path, capsys):
     assert f"step_pct = {100 * 0.5 / 59:.6g}\n" in printed
 
 
+def test_every_code_prints_its_energy(tmp_path, capsys):
+    # The pulse-energy weight table reads these eight figures
+    for code in range(8):
+        write_wrdata(tmp_path / f"epulse_code{code}.txt", columns(joules=(62 - 0.5 * code) * 1e-12))
+    epulse.measure(tmp_path)
+    figures = [line for line in capsys.readouterr().out.splitlines() if "_pj = " in line]
+    assert figures == [f"e{440 + 20 * code}_pj = {62 - 0.5 * code:g}" for code in range(8)]
+
+
 def test_missing_code_fails(tmp_path):
     for code in range(7):
         write_wrdata(tmp_path / f"epulse_code{code}.txt", columns())

@@ -4,9 +4,11 @@ rovmep is a buck-converter controller IP for IHP SG13G2. It holds the always-on 
 wearable patch at its minimum energy point, between 440 and 580 mV, drawn from a 1.5 to
 2.5 V storage rail. Each high-side pulse has a fixed on-time, so it carries nearly the same
 energy through the coil. The number of replica-ring cycles counted over a window of pulses
-is therefore inversely proportional to the core's energy per cycle, and a hill-climb over
-the eight output codes finds the code where that count is highest. A tester mode forces a
-code and shifts the count out.
+is therefore inversely proportional to the core's energy per cycle. The pulse energy still
+rises by 1 to 2 % a code as VOUT falls, so the counter drops a share of the ring edges that
+scales each count to the pulse energy of the top code. A hill-climb over the eight output
+codes then finds the code where the scaled count is highest. A tester mode forces a code
+and shifts the plain count out.
 
 ## Block diagram
 
@@ -34,7 +36,7 @@ code and shifts the count out.
 | ring | `circuits/ring.sp` | VOUT | replica ring with a NAND enable |
 | level_shifter | `circuits/level_shifter.sp`, drawn | VOUT, VDD | subthreshold shifter from the ring to CLK_DIG |
 | rovmep_analog | `circuits/rovmep_analog.sp` | | the blocks wired together, with wire estimates |
-| rovmep_ctrl | `rtl/` | VDD | search, pulse counter, 18-bit cycle counter, handshake, test mode |
+| rovmep_ctrl | `rtl/` | VDD | search, pulse counter, 18-bit cycle counter with the pulse-energy scale, handshake, test mode, clock gates |
 
 ## Pins
 
@@ -49,7 +51,7 @@ code and shifts the count out.
 | RING_OUT | output | VOUT | gated measurement clock of the replica ring; it runs only while RING_EN is high |
 | CLK_BUCK | input | VDD | 1 MHz comparator and logic clock; held low, no pulse can fire |
 | RST_N | input | VDD | asynchronous reset of both clock domains, released synchronously |
-| LS_CODE[2:0] | input | VDD | low-side on-time |
+| LS_CODE[2:0] | input | VDD | low-side on-time; also picks the search's pulse-energy scale, so set the tracking code for VIN; static |
 | TEST | input | VDD | freezes the search and forces TCODE |
 | TCODE[2:0] | input | VDD | code forced in test mode, taken once stable for two cycles |
 | WIN4 | input | VDD | window of 4 pulses instead of 32, latched when a window opens |
@@ -58,9 +60,14 @@ code and shifts the count out.
 | LOCK | output | VDD | normal mode: search settled; test mode: a count is captured for the present code and WIN4 and not yet shifted |
 | CODE[2:0] | output | VDD | code in use; code n sets 440 + 20 n mV |
 
-RING_OUT stops while the search is locked and idle (about 65 ms at a time), so the core
-must have its own continuous clock on VOUT. The ring is a replica of that clock's
-oscillator, and it is not meant to clock the core.
+RING_OUT runs only around a measurement window, from the no-fire decision that starts a
+window's settling until its count is captured, so the core must have its own continuous
+clock on VOUT. The ring is a replica of that clock's oscillator, and it is not meant to
+clock the core. The bench load carries such a clock of its own.
+
+Once locked, the search waits 2^16 pulses (a module parameter) and searches again from code
+7. The repeat interval is counted in pulses so that the locked logic is clocked only after
+a pulse: about 0.65 s at 10 uW, longer at lighter loads.
 
 ## Drawn core
 
@@ -162,6 +169,7 @@ Both commands work on a fresh machine of the chip kind and install what they nee
 | `make layout` | builds the drawn cells into `build/gds/` from their KLayout scripts |
 | `make pictures` | renders the drawn cells into `doc/layout/` (needs `$PYTHON_EXE` with the klayout module) |
 | `make crossed` | runs the block benches at the crossed corners, outside CI (`doc/crossed_corners.md`) |
+| `make energy-table` | runs the epulse bench at typical at VIN 1.5, 1.8, 2.1 and 2.4 V and writes `rtl/rovmep_energy_table.sv`, outside CI |
 
 Every closed-loop run of the regulation and efficiency benches runs through at every
 corner. The system bench needs about two hours at typical and the search bench more,
@@ -181,10 +189,11 @@ SIGNOFF OPEN, and `signoff/pending` lists every open item with its reason.
 |---|---|
 | `circuits/` | the analog blocks, one SPICE subcircuit a file |
 | `layout/` | one KLayout script for each drawn cell, and the picture script |
-| `rtl/` | the logic, one SystemVerilog module a file, and the d_cosim wrapper |
+| `rtl/` | the logic, one SystemVerilog module a file, the generated pulse-energy table and the d_cosim wrapper |
+| `flow/` | Yosys synthesis and OpenSTA power scripts of the logic |
 | `benches/` | ngspice benches, board parts, pin drivers, the bench load and the tester |
 | `rovmep/` | Python measurements that the benches' scripts run |
 | `signoff/` | the sign-off configuration, one analog configuration for each drawn cell, the locked limits and the pending list |
 | `scripts/` | dependency installer and the crossed-corner runs |
-| `tests/` | pytest tests of the measurements, with their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurements, Icarus testbenches of the logic in `tests/logic/`, own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review table, CPU table and notes on design failures |
