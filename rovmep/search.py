@@ -33,7 +33,11 @@ class Decision:
 
     @property
     def steps_down(self):
-        """The search steps down when the count at the lower code is larger."""
+        """Whether the lower code read more raw ring edges.
+
+        The logic compares counts scaled by each code's pulse energy, so near a tie its
+        step can go the other way.
+        """
         return self.count > self.previous_count
 
     @property

@@ -95,15 +95,9 @@ Each has zero DRC errors and an LVS match. The pictures are made by `make pictur
 ## Results
 
 These figures come from the run folders of a CI rehearsal (`bash .ci/run` on a clean
-clone of commit 6aa47c5, 2026-12-21, 8 cores), except where a row names another run.
-That rehearsal ended in SIGNOFF FAIL on two rows. The regulation runs at slow lost their
-operating point, and one of the 270 offset runs stopped 0.9 ns after its first clock
-edge. Commit 9cf0350 fixes both (`doc/failures/operating-point-silent-failure.md`, and
-the note on stops, "What is still open"), and the regulation and offset benches were
-then run again at every corner with `signoff sim` in the same clone. The rows marked
-with an asterisk come from those runs. The commit changes no other deck or netlist, and
-ngspice gives the same result for the same deck, so the other figures stand. No full CI
-rehearsal of 9cf0350 was run.
+clone of commit 743a668, 2026-12-21, 8 cores, empty HOME), except where a row names
+another run. It exited 0 with SIGNOFF OPEN, and every row that failed is in
+`signoff/pending`. The commits after it change only text.
 
 A bench that holds the comparator, the high-side one-shot or the level shifter simulates
 it from its extracted layout, and every other block from its schematic. Rows marked open
@@ -111,12 +105,12 @@ are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| vout_codes_corners * | within 12 mV of the code, 20 uA | +0.98 / +0.62 / +0.31 mV typical; +0.72 / +0.35 / +0.10 mV slow; +3.30 / +2.71 / +1.96 mV fast (codes 0, 4, 7) | met |
-| vout_codes_typical * | within 12 mV, all eight codes | +0.31 to +1.06 mV | met |
+| vout_codes_corners | within 12 mV of the code, 20 uA | +0.98 / +0.62 / +0.31 mV typical; +0.72 / +0.35 / +0.10 mV slow; +3.30 / +2.71 / +1.96 mV fast (codes 0, 4, 7) | met |
+| vout_codes_typical | within 12 mV, all eight codes | +0.31 to +1.06 mV | met |
 | efficiency | 70 % or more at 10 uW | 81.89 % typical, 81.37 % slow, 78.08 % fast (low-side code 2 at each) | met |
 | efficiency_typical_stretch | 80 % at typical | 81.89 % | met |
 | epulse_step | 3 % or less at VIN 1.5 V | 1.96 % typical, 1.45 % slow, 2.35 % fast | met |
-| comparator_offset * | sigma 4 mV or less | 1.99 to 2.05 mV typical, 1.84 to 1.86 mV slow, 2.27 to 2.47 mV fast, 30 samples at 0.44, 0.51 and 0.58 V, reference from the dac cell | met |
+| comparator_offset | sigma 4 mV or less | 1.99 to 2.05 mV typical, 1.84 to 1.86 mV slow, 2.27 to 2.47 mV fast, 30 samples at 0.44, 0.51 and 0.58 V, reference from the dac cell | met |
 | shifter_yield | 39 of 40 | 40 of 40 at slow | met |
 | ring_period_slow | above 1 us | 3.63 us | met |
 | quiescent | 350 nW or less | 255.6 nW | met |
@@ -124,7 +118,8 @@ are listed in `signoff/pending` with their reasons.
 | system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | every corner reaches the 20-minute run limit. A by-hand run at typical with no limit (the eb6acf8 run folder, schematic cells, 120 CPU-minutes) read 96.5 us, -0.12 mV and -1 count | open, out of reach at 20 minutes |
 | search_typical | 460 to 560 mV | reaches the 20-minute run limit; out of reach there by analysis (`doc/failures/search-run-time.md`) | open |
 | model, logic and flow rows | | not built yet | open |
-| comparator_offset_mean (own) * | within 2 mV at every corner | +0.43 to +0.50 mV typical, +0.65 to +0.86 mV slow, +0.08 to +0.43 mV fast | met |
+| logic_idle_power (own) | 100 nW or less, locked and idle | 200.0 nW (123.4 nW of it leakage), OpenSTA on the Yosys netlist at typical with a pulse on one decision in ten | open, out of reach (`doc/failures/logic-idle-power.md`) |
+| comparator_offset_mean (own) | within 2 mV at every corner | +0.43 to +0.50 mV typical, +0.65 to +0.86 mV slow, +0.08 to +0.43 mV fast | met |
 | replay_ls_stops (own) | no stop in 125 pulses at each code | every code runs its 125 pulses | met |
 | replay_cmp_stops, _unresolved, _decisions (own) | no stop, every decision resolved, 125 decisions at each code | no stop and no unresolved decision in 1000 decisions | met |
 | dac_tree (own) | 100 kohm or less | 28.1 / 75.6 / 18.4 kohm (typical, slow, fast) | met |
@@ -135,6 +130,13 @@ are listed in `signoff/pending` with their reasons.
 | stage_ls_turn_on (own) | LX -1 to 0.3 V at LS turn-on | -0.47 / -0.49 / -0.47 V | met |
 | stage_efficiency (own) | 80 % or more, one pulse | 83.8 / 81.8 / 83.0 % | met |
 | powerup_vout (own) | 100 mV or less | 5.8 / 5.3 / 5.7 mV | met |
+
+The logic_power bench prints 12.6 uW while the same activity bench searches, which takes
+2,169 cycles there. Spread over a repeat interval of 2^16 pulses at 10 uW (0.66 s), that
+adds 42 nW, so the logic takes 242 nW on average. The efficiency bench meters no logic.
+With the 242 nW added to its input power, the efficiency at 10 uW is 80.30 % typical,
+79.80 % slow and 76.63 % fast (80.57, 80.07 and 76.88 % with the idle 200 nW alone). Both
+figures come from that rehearsal, the logic's from the typical Liberty at every corner.
 
 The dac bench also prints the VREF error at the earliest instant that the settling rule
 lets a window open after a code step: -2.19 mV after a step from code 3 to 7 and
@@ -153,7 +155,7 @@ opposite corners, and that case stands in `signoff/pending`.
 The closed-loop decks run with the configuration's options (gear, reltol 3e-4, chgtol
 1e-16). CLK_BUCK and the replay trigger are repeating PWL sources, and no board
 capacitor sits on a pin node (`doc/failures/switch-edge-timestep.md`). The rehearsal took
-75.7 minutes on 8 cores, with 483 CPU-minutes in the runs that finished and four runs cut
+70.2 minutes on 8 cores, with 426 CPU-minutes in the runs that finished and four runs cut
 at their 20-minute limit (`doc/cpu_time.rst`), over the 45-minute aim.
 
 ## Commands
