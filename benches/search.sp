@@ -44,6 +44,8 @@ Xload_sweep sweep_logic load_vout 0 bench_load
 xlogic CLK_BUCK CLK_DIG RST_N DEC TEST TCODE0 TCODE1 TCODE2 WIN4 SHIFT LS0 LS1 LS2
 + CODE0 CODE1 CODE2 RING_EN SHIFT_EN SDO LOCK WINDOW VDDL 0 rovmep_logic
 Cpin_sdo SDO 0 5f
+* RING_OUT carries its 20 fF wire inside rovmep_analog; this is the platform's gate input
+Cpin_ring RING_OUT 0 5f
 Cpin_lock LOCK 0 5f
 * LOCK delayed by about 1 us, to end the run just after the lock
 Rlate LOCK lock_late 100k

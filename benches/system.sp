@@ -27,6 +27,8 @@ Isink VOUT 0 50u
 xlogic CLK_BUCK CLK_DIG RST_N DEC TEST TCODE0 TCODE1 TCODE2 WIN4 LS0 LS1 LS2
 + CODE0 CODE1 CODE2 RING_EN SHIFT_EN SDO LOCK WINDOW SHIFT DONE VDDL 0 rovmep_logic_tester
 Cpin_sdo SDO 0 5f
+* RING_OUT carries its 20 fF wire inside rovmep_analog; this is the platform's gate input
+Cpin_ring RING_OUT 0 5f
 Cpin_lock LOCK 0 5f
 Cpin_done DONE 0 5f
 
