@@ -95,7 +95,7 @@ Each has zero DRC errors and an LVS match. The pictures are made by `make pictur
 ## Results
 
 These figures come from the run folders of a CI rehearsal (`bash .ci/run` on a clean
-clone of commit 743a668, 2026-12-21, 8 cores, empty HOME), except where a row names
+clone of commit 25d8e7d, 2026-12-21, 8 cores, empty HOME), except where a row names
 another run. It exited 0 with SIGNOFF OPEN, and every row that failed is in
 `signoff/pending`. The commits after it change only text.
 
@@ -155,7 +155,7 @@ opposite corners, and that case stands in `signoff/pending`.
 The closed-loop decks run with the configuration's options (gear, reltol 3e-4, chgtol
 1e-16). CLK_BUCK and the replay trigger are repeating PWL sources, and no board
 capacitor sits on a pin node (`doc/failures/switch-edge-timestep.md`). The rehearsal took
-70.2 minutes on 8 cores, with 426 CPU-minutes in the runs that finished and four runs cut
+69.0 minutes on 8 cores, with 419 CPU-minutes in the runs that finished and four runs cut
 at their 20-minute limit (`doc/cpu_time.rst`), over the 45-minute aim.
 
 ## Commands
