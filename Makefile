@@ -12,7 +12,7 @@ SYSTEM := build/rtl/rovmep_system_cosim.vvp
 DRAWN := comparator level_shifter oneshot_hs
 GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 
-.PHONY: all deps rtl layout pictures lint sim test unit signoff crossed energy-table clean
+.PHONY: all deps rtl layout pictures lint sim test unit signoff crossed search energy-table clean
 
 all: rtl layout
 
@@ -69,6 +69,10 @@ signoff: rtl layout
 # Block benches at the crossed corners, outside CI (doc/crossed_corners.md)
 crossed: rtl layout
 	PATH=$(CURDIR)/$(VENV):$$PATH scripts/crossed-corners
+
+# One whole transistor search at typical, outside CI (doc/search_typical.md)
+search: deps rtl layout
+	PATH=$(CURDIR)/$(VENV):$$PATH $(PYTHON) -m rovmep.whole_search --out build/search
 
 # Pulse-energy scale table of the search from epulse runs at typical, outside CI
 energy-table: deps layout

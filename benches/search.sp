@@ -1,9 +1,9 @@
 * rovmep search on transistors
 * Every analog block on transistors with the logic in d_cosim, normal mode, 4-pulse
-* windows, the bench load with its own ring on VOUT, started from 580 mV settled at code 7.
-* The run stops just after LOCK rises; the post script prints code_mv, the code at
-* which the search locks, and each decision of the search against the load's energy per
-* cycle at the two codes it compared.
+* windows, the bench load twice over with its rings on VOUT, started from 580 mV settled
+* at code 7. The run stops just after LOCK rises, or at search_stop of simulated time;
+* the post script prints code_mv, the code at which the search locks, with every window's
+* count and decision.
 
 .include ../circuits/rovmep_analog.sp
 .include board.sp
@@ -23,22 +23,16 @@ xref ref_src VREF06 refsrc
 * Controller, coil and bench load
 xa VIN VDD 0 VREF06 LX VOUT CLK_BUCK CODE0 CODE1 CODE2 LS0 LS1 LS2 RING_EN SHIFT_EN RING_OUT CLK_DIG DEC rovmep_analog
 xboard LX VOUT board
-* The load's logic supply rises after the operating point, so that its ring starts from rest.
-Vload_logic load_logic 0 pwl(0 0 20n 0 21.5n {vdd})
-xload load_logic VOUT 0 bench_load
 
-* Bench load on its own supply, swept over the codes
-* A second bench load with its own ring, wired as in the load bench, run from a source that
-* steps from 580 mV down to 440 mV over the first 21.5 us, beside the closed loop. Each step
-* holds 11 to 16 ring periods at typical. Its logic supply falls after the sweep, which stops
-* its ring for the rest of the run.
-Vload_supply load_source 0 pwl(0 0.58 1.5u 0.58 1.51u 0.56 3u 0.56 3.01u 0.54 5u 0.54 5.01u 0.52
-+ 7u 0.52 7.01u 0.50 9.5u 0.50 9.51u 0.48 12.5u 0.48 12.51u 0.46 16.5u 0.46 16.51u 0.44)
-Rload_supply load_source load_vout 1
-Vsweep_logic sweep_logic_source 0 pwl(0 0 20n 0 21.5n {vdd} 21.5u {vdd} 21.5015u 0)
-Rsweep_logic sweep_logic_source sweep_logic 2
-Xload_sweep sweep_logic load_vout 0 bench_load
-.csparam sweep_end=21.5u
+* Bench load twice over
+* Two copies, each with its own ring, double the capacitance and the leakage and keep the
+* period: the load bench with two copies reads 2.2394 pJ per copy and cycle at 500 mV
+* against 2.2463 at 520, as with one. Code steps and windows take half the simulated time,
+* and code 7 still needs a pulse only every other cycle (93 uA against about 160 uA).
+* The load's logic supply rises after the operating point, so that its rings start from rest.
+Vload_logic load_logic 0 pwl(0 0 20n 0 21.5n {vdd})
+xload1 load_logic VOUT 0 bench_load
+xload2 load_logic VOUT 0 bench_load
 
 * Logic in normal mode
 xlogic CLK_BUCK CLK_DIG RST_N DEC TEST TCODE0 TCODE1 TCODE2 WIN4 SHIFT LS0 LS1 LS2
@@ -65,14 +59,20 @@ Vshift SHIFT 0 0
 
 .ic v(VOUT)=0.58
 
+* Run length
+* A whole search needs several hundred microseconds; make search runs it outside CI.
+.param search_stop=1500u
+.csparam search_stop={search_stop}
+
 .control
 set num_threads=1
+* Keep trtol at 7: with an XSPICE device ngspice would lower it to 1 for the whole circuit
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(CODE0) v(CODE1) v(CODE2) v(LOCK) v(WINDOW) v(RING_OUT) v(lock_late)
-save v(load_source) v(xload_sweep.clock) i(Vload_supply)
 stop when v(lock_late) > 0.5
-tran 100n 1500u 0
+tran 100n $&search_stop 0
 let vout = v(VOUT)
 let code0 = v(CODE0)
 let code1 = v(CODE1)
@@ -82,20 +82,6 @@ let window = v(WINDOW)
 let ring = v(RING_OUT)
 wrdata search.txt vout code0 code1 code2 lock window ring
 
-* Write the load sweep alone, in a plot of its own length
-let inside = time le sweep_end
-let last = mean(inside) * length(time) - 1
-let sweep_time = time[0,$&last]
-let sweep_supply = v(load_source)[0,$&last]
-let sweep_ring = v(xload_sweep.clock)[0,$&last]
-let sweep_current = -i(Vload_supply)[0,$&last]
-set run_plot = $curplot
-setplot new
-let time = {$run_plot}.sweep_time
-let supply = {$run_plot}.sweep_supply
-let ring = {$run_plot}.sweep_ring
-let current = {$run_plot}.sweep_current
-setscale time
-wrdata search_load.txt supply ring current
+rusage time
 .endc
 .end
