@@ -45,8 +45,8 @@ lint: $(RTL)
 deps:
 	scripts/install-deps
 
-# Whole circuit at typical, with plots of VOUT, code and count
-sim: deps rtl
+# Closed loop at typical through two code steps, plotted into build/sim/step.png
+sim: deps layout
 	PATH=$(CURDIR)/$(VENV):$$PATH $(PYTHON) -m rovmep.simulate --out build/sim
 
 # Everything that CI runs

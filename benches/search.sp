@@ -24,7 +24,7 @@ xref ref_src VREF06 refsrc
 xa VIN VDD 0 VREF06 LX VOUT CLK_BUCK CODE0 CODE1 CODE2 LS0 LS1 LS2 RING_EN SHIFT_EN RING_OUT CLK_DIG DEC rovmep_analog
 xboard LX VOUT board
 
-* Bench load twice over
+* Double the bench load
 * Two copies, each with its own ring, double the capacitance and the leakage and keep the
 * period: the load bench with two copies reads 2.2394 pJ per copy and cycle at 500 mV
 * against 2.2463 at 520, as with one. Code steps and windows take half the simulated time,
@@ -59,7 +59,7 @@ Vshift SHIFT 0 0
 
 .ic v(VOUT)=0.58
 
-* Run length
+* Set the run length
 * A whole search needs several hundred microseconds; make search runs it outside CI.
 .param search_stop=1500u
 .csparam search_stop={search_stop}

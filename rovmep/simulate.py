@@ -1,73 +1,58 @@
-"""Whole circuit at typical: run the search bench and plot VOUT, the code and the counts."""
+"""Closed loop at typical: run the step bench and plot VOUT, the code and the HS pulses."""
 
 import argparse
 import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from .search import code_at, windows
-from .waves import MeasureError, crossings, progress, read_wrdata
+from . import step
+from .waves import MeasureError, progress, read_wrdata
 
 CONFIG = "signoff/rovmep.toml"
 
-
 def run_bench(out):
-    """The search bench at typical through signoff, one ngspice thread; returns the waves and whether it ran through."""
-    command = ["signoff", "sim", CONFIG, "search", "--corner", "typical", "-j", "1", "--out", str(out / "signoff")]
-    progress(" ".join(command))
+    """The step bench at typical through signoff, one ngspice thread; returns its waves."""
+    command = ["signoff", "sim", CONFIG, "step", "--corner", "typical", "-j", "1", "--out", str(out / "signoff")]
+    progress(" ".join(command) + "  (about five CPU-minutes)")
     done = subprocess.run(command)
-    return out / "signoff" / "spec" / "search" / "typical" / "search.txt", done.returncode == 0
+    if done.returncode != 0:
+        raise MeasureError("signoff sim of the step bench failed")
+    return out / "signoff" / "spec" / "step" / "typical" / "step.txt"
 
-
-def plot(waves, picture):
+def plot(columns, picture):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    columns = read_wrdata(waves, ["time", "vout", "code0", "code1", "code2", "lock", "window", "ring"])
-    time = columns["time"]
-    level = 0.5 * float(np.max(columns["code0"]))
-    bits = [columns["code0"], columns["code1"], columns["code2"]]
-    codes = np.array([code_at(time, bits, when, level) for when in time])
-    counted = []
-    for start, end in windows(time, columns["window"], level):
-        edges = crossings(time, columns["ring"], 0.5 * float(np.interp(start, time, columns["vout"])))
-        counted.append((end, int(np.count_nonzero((edges > start) & (edges <= end)))))
-
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6))
-    axes[0].plot(1e6 * time, 1000 * columns["vout"], linewidth=0.6)
-    axes[0].set_ylabel("VOUT (mV)")
-    axes[1].step(1e6 * time, 440 + 20 * codes, where="post")
-    axes[1].set_ylabel("code (mV)")
-    if counted:
-        axes[2].plot([1e6 * end for end, _ in counted], [count for _, count in counted], "o")
-    axes[2].set_ylabel("ring cycles\nper window")
-    axes[2].set_xlabel("time (us)")
-    figure.suptitle("Search on transistors at typical, 4-pulse windows")
+    time = 1e6 * columns["time"]
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(7, 5), gridspec_kw={"height_ratios": [3, 1]})
+    axes[0].plot(time, 1000 * columns["vout"], linewidth=0.7, label="VOUT")
+    axes[0].plot(time, 1000 * columns["code"], linewidth=0.9, linestyle="--", label="code")
+    axes[0].set_ylabel("mV")
+    axes[0].legend(loc="upper right")
+    axes[1].plot(time, columns["hsp"], linewidth=0.5)
+    axes[1].set_ylabel("HSP (V)")
+    axes[1].set_xlabel("time (us)")
+    figure.suptitle("Closed loop at typical through two code steps, 50 uA load")
     figure.tight_layout()
     figure.savefig(picture, dpi=90)
     progress(f"wrote {picture}")
 
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/sim", help="folder for the run and the plot")
-    parser.add_argument("--waves", help="plot an existing search.txt instead of running the bench")
+    parser.add_argument("--waves", help="plot an existing step.txt instead of running the bench")
     arguments = parser.parse_args()
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        waves, complete = (Path(arguments.waves), True) if arguments.waves else run_bench(out)
-        plot(waves, out / "search.png")
-        if not complete:
-            raise MeasureError("the search bench did not run through; the plot shows the run up to where it stopped")
+        waves = Path(arguments.waves) if arguments.waves else run_bench(out)
+        step.measure(waves.parent)
+        plot(read_wrdata(waves, ["time", "vout", "hsp", "code"]), out / "step.png")
     except MeasureError as error:
         print(f"rovmep: error: {error}", file=sys.stderr)
         sys.exit(1)
-
 
 if __name__ == "__main__":
     main()
