@@ -1,9 +1,9 @@
 * rovmep search on transistors
 * Every analog block on transistors with the logic in d_cosim, normal mode, 4-pulse
 * windows, the bench load twice over with its rings on VOUT, started from 580 mV settled
-* at code 7. The run stops just after LOCK rises, or at search_stop of simulated time;
-* the post script prints code_mv, the code at which the search locks, with every window's
-* count and decision.
+* at code 7. The run stops just after LOCK rises, or at search_stop of simulated time.
+* The post script prints every window's count and decision, and code_mv, the code at which
+* the search locks.
 
 .include ../circuits/rovmep_analog.sp
 .include board.sp
@@ -60,8 +60,9 @@ Vshift SHIFT 0 0
 .ic v(VOUT)=0.58
 
 * Set the run length
-* A whole search needs several hundred microseconds; make search runs it outside CI.
-.param search_stop=1500u
+* A whole search needs several hundred microseconds and hours of CPU time, so CI runs the
+* first 20 us (the first window at code 7) and make search runs the whole search to 1500 us.
+.param search_stop=20u
 .csparam search_stop={search_stop}
 
 .control

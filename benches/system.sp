@@ -47,6 +47,8 @@ Vwin4 WIN4 0 {vdd}
 
 .control
 set num_threads=1
+* Keep trtol at 7: with an XSPICE device ngspice would lower it to 1 for the whole circuit
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(CLK_BUCK) v(SHIFT) v(SDO) v(LOCK) v(WINDOW) v(RING_OUT) v(DONE)
@@ -61,5 +63,6 @@ let lock = v(LOCK)
 let window = v(WINDOW)
 let ring = v(RING_OUT)
 wrdata system.txt vout clk shift sdo lock window ring
+rusage time
 .endc
 .end

@@ -261,12 +261,13 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
      - A 4-pulse window carries up to 2.7 % from the ripple phase, more than the
        load's step between adjacent codes near its minimum.
      - Moderate
-     - The search bench prints each decision with both counts and the load's
-       energy per cycle at both codes. Its load sweep at typical gives 2.2412 pJ
-       at 500 mV and 2.2477 pJ at 520 mV, 0.3 % apart, so a decision there
-       follows the ripple phase.
-     - Bench ``search`` (pending: it cannot reach a decision within its run
-       limit).
+     - The search bench prints each decision with both counts. The load bench
+       at typical gives 2.2393 pJ at 500 mV and 2.2463 pJ at 520 mV, 0.3 % apart,
+       so a decision there follows the ripple phase. The model bench is to judge
+       decisions against the swept minimum.
+     - Bench ``search`` through ``make search`` (``search_typical.md``); the
+       model rows ``search_settles`` and ``search_energy_stretch`` are not built
+       yet (pending).
    * - N10
      - Every register of the logic was clocked on every cycle: 161 flip-flops,
        138 of them on CLK_BUCK, none gated. The logic_power bench reads 10.9 uW

@@ -110,12 +110,12 @@ def measure(folder=None):
         progress(report(decision))
     progress(f"the run ends at {1e6 * float(columns['time'][-1]):.1f} us with {len(found)} windows closed")
 
+    figure("windows", len(found))
+    figure("decisions", len(made))
     code, when = locked_code(columns, level)
     progress(f"locked at code {code} at {1e6 * when:.1f} us")
     figure("code_mv", LOWEST_MV + STEP_MV * code)
     figure("lock_us", 1e6 * when)
-    figure("windows", len(found))
-    figure("decisions", len(made))
 
 
 if __name__ == "__main__":

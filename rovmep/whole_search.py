@@ -1,8 +1,8 @@
 """Whole transistor search at typical, outside CI.
 
 signoff sim builds the search bench's netlist in a short run (search_stop of 0.1 us).
-The same netlist, without that override, then runs by hand to its lock with no time
-cap, as a single ngspice thread, and the bench's post script reads it.
+The same netlist, with search_stop at 1500 us, then runs by hand to its lock with no
+time cap, as a single ngspice thread, and the bench's post script reads it.
 """
 
 import argparse
@@ -16,6 +16,7 @@ from .waves import MeasureError, progress
 
 CONFIG = "signoff/rovmep.toml"
 SHORT = "search_stop=0.1u"
+WHOLE = "search_stop=1500u"
 REPORT_EVERY_S = 600
 
 
@@ -32,15 +33,13 @@ def build_netlist(out):
 
 
 def whole_deck(folder):
-    """run.sp without the short override, so that the deck's own search_stop holds."""
+    """run.sp with the short run's override set to the whole search."""
     lines = (folder / "run.sp").read_text().splitlines()
     override = f".param {SHORT}"
-    kept = [line for line in lines if line.strip() != override]
-    if len(lines) - len(kept) < 1:
+    if override not in (line.strip() for line in lines):
         raise MeasureError(f"no '{override}' line in {folder / 'run.sp'}")
-    if not any(line.startswith(".param search_stop=") for line in kept):
-        raise MeasureError("the search deck no longer sets search_stop")
-    (folder / "whole.sp").write_text("\n".join(kept) + "\n")
+    whole = [f".param {WHOLE}" if line.strip() == override else line for line in lines]
+    (folder / "whole.sp").write_text("\n".join(whole) + "\n")
 
 
 def run_whole(folder, init):

@@ -84,10 +84,11 @@ def test_lock_at_code_zero(tmp_path, capsys):
     assert "locked at code 0" in captured.err
 
 
-def test_no_lock_fails(tmp_path):
+def test_no_lock_fails_after_the_windows(tmp_path, capsys):
     write_run(tmp_path, make(lock_index=99))
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="LOCK never rose"):
         search.measure(tmp_path)
+    assert figures(capsys.readouterr().out)["windows"] == 7
 
 
 def test_garbled_file_fails(tmp_path):
