@@ -5,9 +5,10 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, and who worked concrete cases through it. This table
 keeps each fault they could show, the fix that went into the plan, and the bench
 or run that covers it now. A row whose test is not built yet says so. The closed-loop
-rows (regulation, efficiency, system, search) run in CI but stay open in
-``signoff/pending``: their transients stop with "timestep too small", as the note
-``failures/switch-edge-timestep.md`` describes.
+rows of the regulation, efficiency and system benches run through in CI at every
+corner. A whole search on transistors takes hours, so CI runs only its first 20 us,
+``make search`` runs it once outside CI (``search_typical.md``), and its row stays open
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -298,9 +299,9 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
      - RING_EN and SHIFT_EN stayed high through the whole search and test mode,
        about 0.7 uW at 0.50 V.
      - Moderate
-     - RING_EN and SHIFT_EN rise at the no-fire decision that starts settling and
-       drop at the capture or once a dropped window's handshake is over. The
-       bench load has its own ring on VOUT.
+     - RING_EN and SHIFT_EN rise at the last settling pulse, one pulse interval
+       before the window opens, and drop at the capture or once a dropped
+       window's handshake is over. The bench load has its own ring on VOUT.
      - Icarus test ``ring_window_tb``; row ``load_mep`` with the load's own ring.
    * - N13
      - After a capture in normal mode the window returned to READY, so the next
@@ -316,3 +317,37 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
      - The acknowledging edge counts as the first.
      - Icarus test ``count_exact_tb``, against the ring edges inside each window
        at both ends.
+   * - N15
+     - The system bench reached its 20-minute run limit at every corner, so no
+       whole-circuit row was judged in CI. By hand at typical it took 120
+       CPU-minutes, most of them with the ring running between windows, and
+       ngspice lowers trtol from 7 to 1 for the whole circuit once a d_cosim
+       device is present.
+     - Serious
+     - The ring runs only from the last settling pulse to the capture (N12).
+       The deck keeps trtol at 7 (``set xtrtol=7``). Both ways on copies of the
+       typical run folder of 25d8e7d: start-up 91.558 against 91.561 us, VOUT
+       +0.32 against +0.26 mV, count 96 of 96 ring edges both ways, VOUT within
+       0.06 mV at 5 to 150 us, 6,500 against 3,719 CPU-s (491,523 against
+       260,110 steps). The bench's cap is twice its longest run.
+     - Rows ``system_startup``, ``system_vout`` and ``system_count`` at every
+       corner; CPU time of each corner in ``cpu_time.rst``.
+   * - N16
+     - ``make sim``, the first command of the README, ran the search bench,
+       which cannot finish.
+     - Moderate
+     - ``make sim`` runs the step bench: the closed loop at typical through a
+       code step from 520 to 540 mV and back at 50 uA, and plots VOUT, the code
+       and the HS pulses into ``build/sim/step.png``. On a fresh clone of
+       a12c69d with an empty HOME it took 381 s, install included.
+     - Bench ``step`` (no row; ``make sim``) and ``tests/test_step.py``.
+   * - N17
+     - On a loaded machine three efficiency runs reached the bench's 20-minute
+       cap against a 13-minute quiet run, and the rehearsal ended in SIGNOFF
+       FAIL.
+     - Moderate
+     - Every run ends by its own count of pulses, decisions or simulated time,
+       and every bench states its cap beside it, at least twice its longest run
+       in the CI rehearsal that the README names.
+     - ``signoff/rovmep.toml``; ``cpu_time.rst``.
+

@@ -16,7 +16,8 @@ DEFAULT_VCM = 0.51
 # precondition.
 LOW_V = -0.040
 HIGH_V = 0.024
-STEPS = 10
+# Eight steps resolve 0.25 mV, a sixteenth of the 4 mV sigma limit; ten cost CI 27 CPU-minutes more.
+STEPS = 8
 OVERDRIVE_V = 1e-3
 CODE_ZERO = 0.44
 CODE_STEP = 0.02
@@ -450,12 +451,12 @@ def run(directory, vcm, vdd):
     return text
 
 
-def evaluate(text, vdd):
+def evaluate(text, vdd, steps=STEPS):
     """Return the figures from one run's output."""
     decisions = parse_decisions(text)
     trials = trials_of(decisions, vdd)
-    above, above_set, above_error = threshold(trials["above"], vdd, "above")
-    below, below_set, below_error = threshold(trials["below"], vdd, "below")
+    above, above_set, above_error = threshold(trials["above"], vdd, "above", steps=steps)
+    below, below_set, below_error = threshold(trials["below"], vdd, "below", steps=steps)
     offset_v = 0.5 * (above + below)
     overdrive_check(decisions, 0.5 * (above_set + below_set), vdd)
     extra = parse_figures(text)

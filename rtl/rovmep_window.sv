@@ -27,7 +27,7 @@ module rovmep_window #(
     logic       acked;
     logic [4:0] pulses;
     logic       win4_q;
-    logic       settled, last_pulse, open_now;
+    logic       settled, last_pulse, open_now, ring_lead;
 
     // Acknowledge synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -44,6 +44,7 @@ module rovmep_window #(
     assign last_pulse = pulses == (win4_q ? 5'd3 : 5'd31);
     assign open_now   = dec && !ack_sync && (state == READY || (state == SETTLING && settled));
     assign timing     = state == OPEN && !acked && !ack_sync;
+    assign ring_lead  = state == SETTLING && (settled || (dec && pulses == 5'(SETTLE - 2)));
 
     // Next state
     // The window opens on the pulse that ends settling and closes on the Nth pulse after it.
@@ -108,8 +109,9 @@ module rovmep_window #(
             state <= next;
             done  <= 1'b0;
 
-            // Ring and shifter from the no-fire decision until the handshake is over
-            ring_en <= next == SETTLING || next == READY || next == OPEN ||
+            // Ring and shifter from the last settling pulse until the handshake is over
+            // One pulse interval, 1 us or more, lets the ring start before the window opens.
+            ring_en <= (next == SETTLING && ring_lead) || next == READY || next == OPEN ||
                        next == CLOSING || next == DROPPING;
 
             if (next == OPEN && state != OPEN) begin

@@ -98,15 +98,15 @@ def with_field(text, kind, field, value):
 
 
 def test_known_answer_from_case():
-    print("case offset_plus3mv.log, threshold +3.1 mV both ways")
-    figures = offset.evaluate((CASES / "offset_plus3mv.log").read_text(), VDD)
+    print("case offset_plus3mv.log, threshold +3.1 mV both ways, recorded with ten steps")
+    figures = offset.evaluate((CASES / "offset_plus3mv.log").read_text(), VDD, steps=10)
     assert figures["offset_mv"] == pytest.approx(3.1, abs=RESOLUTION_MV)
     assert figures["hysteresis_mv"] == pytest.approx(0.0, abs=RESOLUTION_MV)
 
 
 def test_recorded_run_of_the_deck():
-    print("case offset_dac_typical.log, typical 0.51 V sample 1")
-    figures = offset.evaluate((CASES / "offset_dac_typical.log").read_text(), VDD)
+    print("case offset_dac_typical.log, typical 0.51 V sample 1, recorded with ten steps")
+    figures = offset.evaluate((CASES / "offset_dac_typical.log").read_text(), VDD, steps=10)
     assert figures["offset_mv"] == pytest.approx(0.2998, abs=0.0001)
     assert figures["decisions"] == 27
     assert figures["kickback_mv"] == pytest.approx(figures["kickback_fc"] / figures["reference_pf"])

@@ -4,8 +4,8 @@
 module ring_window_tb;
     `include "ctrl_bench.svh"
 
-    int  ring_rise_cycle = -1, lead = 0, worst_lead = 0, late_drops = 0, windows = 0;
-    bit  ring_outside = 1'b0;
+    int  ring_rise_cycle = -1, lead = 0, worst_lead = 0, late_drops = 0, windows = 0, early_rises = 0;
+    bit  ring_outside = 1'b0, ring_before = 1'b0;
 
     // Cycles from RING_EN rising to the window request
     always @(posedge ring_en)
@@ -14,6 +14,14 @@ module ring_window_tb;
         lead = cycle - ring_rise_cycle;
         if (lead > worst_lead)
             worst_lead = lead;
+    end
+
+    // RING_EN must rise at the last settling pulse
+    always @(negedge clk_buck) begin
+        if (ring_en === 1'b1 && !ring_before &&
+            !(dut.window.pulses == 5'd3 || dut.window.state == dut.window.READY))
+            early_rises++;
+        ring_before = ring_en === 1'b1;
     end
 
     // RING_EN must fall at each capture
@@ -45,6 +53,7 @@ module ring_window_tb;
         $display("%0d windows, RING_EN led the request by up to %0d cycles", windows, worst_lead);
         check(worst_lead <= 40, "RING_EN rises no more than 40 cycles before a window opens");
         check(late_drops == 0, $sformatf("%0d captures with RING_EN still high", late_drops));
+        check(early_rises == 0, $sformatf("%0d rises of RING_EN before the last settling pulse", early_rises));
         check(!ring_outside, "RING_EN never stays high outside a settling lead or a handshake");
         finish();
     end

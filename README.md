@@ -60,8 +60,8 @@ and shifts the plain count out.
 | LOCK | output | VDD | normal mode: search settled; test mode: a count is captured for the present code and WIN4 and not yet shifted |
 | CODE[2:0] | output | VDD | code in use; code n sets 440 + 20 n mV |
 
-RING_OUT runs only around a measurement window, from the no-fire decision that starts a
-window's settling until its count is captured, so the core must have its own continuous
+RING_OUT runs only around a measurement window, from the last of the four settling pulses
+before the window until its count is captured, so the core must have its own continuous
 clock on VOUT. The ring is a replica of that clock's oscillator, and it is not meant to
 clock the core. The bench load carries such a clock of its own.
 
@@ -166,11 +166,12 @@ Both commands work on a fresh machine of the chip kind and install what they nee
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the whole circuit at typical (the search bench: transistors with the logic in d_cosim) and plots VOUT, the code and the count of each window into `build/sim/search.png` |
+| `make sim` | runs the closed loop at typical through a code step up and back (the step bench: transistors, 50 uA, codes 4, 5, 4) and plots VOUT, the code and the HS pulses into `build/sim/step.png`, in about 6 minutes on one core |
 | `make test` | what CI runs: installs, builds the logic image and the drawn cells, runs the pytest tests, and runs `signoff run` on every configuration in `signoff/` |
 | `make layout` | builds the drawn cells into `build/gds/` from their KLayout scripts |
 | `make pictures` | renders the drawn cells into `doc/layout/` (needs `$PYTHON_EXE` with the klayout module) |
 | `make crossed` | runs the block benches at the crossed corners, outside CI (`doc/crossed_corners.md`) |
+| `make search` | runs one whole search on transistors at typical (the search bench to its lock, by hand with no time cap), outside CI; it takes hours (`doc/search_typical.md`) |
 | `make energy-table` | runs the epulse bench at typical at VIN 1.5, 1.8, 2.1 and 2.4 V and writes `rtl/rovmep_energy_table.sv`, outside CI |
 
 Every closed-loop run of the regulation and efficiency benches runs through at every
