@@ -27,7 +27,7 @@ period. The charge tolerance that holds the latch nodes therefore costs the sear
 
 This failure is open.
 
-## Out of reach at the 20-minute run limit
+## Out of reach at the 20-minute run limit (until eb6acf8)
 
 Neither the search nor the system bench can finish within the 20-minute limit of a
 single run, whatever the ring costs, because the closed loop alone costs 6 to 8 CPU-s
@@ -59,3 +59,21 @@ The three recorded attempts at the search are its 60-minute limit in the 88-minu
 run that preceded fa8b61d, the 30 us run above (47 CPU-minutes) and the 20-minute limit
 of the CI rehearsal of fa8b61d. The system bench reached the 20-minute limit at every corner in that rehearsal
 as well. Both rows stay in `signoff/pending` as unmet, with this analysis as their reason.
+
+## Where it stands
+
+The system bench now runs through at every corner in CI. The ring runs only from the last
+settling pulse before a window to its capture, and the deck keeps trtol at 7, which
+ngspice otherwise lowers to 1 for the whole circuit once a d_cosim device is present
+(design review N15). Its runs start after about 270 CPU-minutes of earlier rows, because
+signoff starts the runs in the order of the rows, and the locked limits list the system
+rows after the regulation, efficiency, epulse and offset rows.
+
+The search bench drops its second bench load, whose sweep took about 2,000 CPU-s before
+the first window, and carries the bench load twice over: two copies, each with its own
+ring, so every code step and window takes half the simulated time while the minimum stays
+at 500 mV (2.2394 against 2.2463 pJ per cycle and copy at 500 and 520 mV, load bench with
+two copies at typical). With the two load rings running for the whole run it still costs
+about 30 CPU-s per simulated microsecond (a 5 us run at typical took 153 s), so a whole
+search takes hours. CI runs its first 20 us, and `make search` runs it once to its lock
+(`doc/search_typical.md`). The row stays in `signoff/pending`.
