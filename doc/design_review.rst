@@ -278,8 +278,8 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
        only the root gate sees CLK_BUCK and it passes only after pulse
        decisions, which the repeat timer counts, so the repeat interval is
        2^16 pulses. TEST wakes the gates directly. The CLK_DIG counter is gated
-       outside the handshake. The locked logic now reads 200.0 nW, still over
-       the own 100 nW limit, because the register set leaks 123 nW
+       outside the handshake. The locked logic now reads 199.9 nW, still over
+       the own 100 nW limit, because the register set leaks 124 nW
        (``failures/logic-idle-power.md``).
      - Own row ``logic_idle_power`` (bench ``logic_power``, pending); Icarus
        test ``clock_gating_tb``.
@@ -330,8 +330,9 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
        +0.32 against +0.26 mV, count 96 of 96 ring edges both ways, VOUT within
        0.06 mV at 5 to 150 us, 6,500 against 3,719 CPU-s (491,523 against
        260,110 steps). The bench's cap is twice its longest run.
-     - Rows ``system_startup``, ``system_vout`` and ``system_count`` at every
-       corner; CPU time of each corner in ``cpu_time.rst``.
+     - Rows ``system_startup``, ``system_vout`` and ``system_count``, met at
+       every corner in the CI rehearsal of 27e3b98 (61.0, 64.5 and 82.8
+       CPU-minutes at typical, slow and fast); CPU time in ``cpu_time.rst``.
    * - N16
      - ``make sim``, the first command of the README, ran the search bench,
        which cannot finish.

@@ -95,9 +95,11 @@ Each has zero DRC errors and an LVS match. The pictures are made by `make pictur
 ## Results
 
 These figures come from the run folders of a CI rehearsal (`bash .ci/run` on a clean
-clone of commit 25d8e7d, 2026-12-21, 8 cores, empty HOME), except where a row names
+clone of commit 27e3b98, 2026-12-21, 8 cores, empty HOME), except where a row names
 another run. It exited 0 with SIGNOFF OPEN, and every row that failed is in
-`signoff/pending`. The commits after it change only text.
+`signoff/pending`. The commits after it change text, and raise two caps so that each is
+twice its bench's longest run there: the search bench's from 30 to 45 minutes (its run
+took 20.2) and the system bench's from 160 to 170 (82.8 at fast).
 
 A bench that holds the comparator, the high-side one-shot or the level shifter simulates
 it from its extracted layout, and every other block from its schematic. Rows marked open
@@ -110,16 +112,16 @@ are listed in `signoff/pending` with their reasons.
 | efficiency | 70 % or more at 10 uW | 81.89 % typical, 81.37 % slow, 78.08 % fast (low-side code 2 at each) | met |
 | efficiency_typical_stretch | 80 % at typical | 81.89 % | met |
 | epulse_step | 3 % or less at VIN 1.5 V | 1.96 % typical, 1.45 % slow, 2.35 % fast | met |
-| comparator_offset | sigma 4 mV or less | 1.99 to 2.05 mV typical, 1.84 to 1.86 mV slow, 2.27 to 2.47 mV fast, 30 samples at 0.44, 0.51 and 0.58 V, reference from the dac cell | met |
+| comparator_offset | sigma 4 mV or less | 1.98 to 2.04 mV typical, 1.84 to 1.88 mV slow, 2.27 to 2.51 mV fast, 30 samples at 0.44, 0.51 and 0.58 V, reference from the dac cell, eight bisection steps (0.25 mV) | met |
 | shifter_yield | 39 of 40 | 40 of 40 at slow | met |
 | ring_period_slow | above 1 us | 3.63 us | met |
 | quiescent | 350 nW or less | 255.6 nW | met |
 | load_mep | 480 to 540 mV | 500 mV | met |
-| system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | every corner reaches the 20-minute run limit. A by-hand run at typical with no limit (the eb6acf8 run folder, schematic cells, 120 CPU-minutes) read 96.5 us, -0.12 mV and -1 count | open, out of reach at 20 minutes |
-| search_typical | 460 to 560 mV | reaches the 20-minute run limit; out of reach there by analysis (`doc/failures/search-run-time.md`) | open |
+| system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | 91.6 / 135.6 / 44.6 us; +0.35 / -0.02 / +2.72 mV; 0 / 0 / +1 counts (102, 18 and 533 against 532 ring edges), typical / slow / fast, in 61.0 / 64.5 / 82.8 CPU-minutes | met |
+| search_typical | 460 to 560 mV | CI runs only the first 20 us. One whole run of `make search` at e984a7d locked at 500 mV, the load's minimum, at 259.0 us after six windows, in 195 CPU-minutes (`doc/search_typical.md`) | open, out of reach in CI |
 | model, logic and flow rows | | not built yet | open |
-| logic_idle_power (own) | 100 nW or less, locked and idle | 200.0 nW (123.4 nW of it leakage), OpenSTA on the Yosys netlist at typical with a pulse on one decision in ten | open, out of reach (`doc/failures/logic-idle-power.md`) |
-| comparator_offset_mean (own) | within 2 mV at every corner | +0.43 to +0.50 mV typical, +0.65 to +0.86 mV slow, +0.08 to +0.43 mV fast | met |
+| logic_idle_power (own) | 100 nW or less, locked and idle | 199.9 nW (124.1 nW of it leakage), OpenSTA on the Yosys netlist at typical with a pulse on one decision in ten | open, out of reach (`doc/failures/logic-idle-power.md`) |
+| comparator_offset_mean (own) | within 2 mV at every corner | +0.41 to +0.49 mV typical, +0.66 to +0.88 mV slow, +0.06 to +0.41 mV fast | met |
 | replay_ls_stops (own) | no stop in 125 pulses at each code | every code runs its 125 pulses | met |
 | replay_cmp_stops, _unresolved, _decisions (own) | no stop, every decision resolved, 125 decisions at each code | no stop and no unresolved decision in 1000 decisions | met |
 | dac_tree (own) | 100 kohm or less | 28.1 / 75.6 / 18.4 kohm (typical, slow, fast) | met |
@@ -153,14 +155,18 @@ on-time leaves the stage rows' band when the passives and the transistors sit at
 opposite corners, and that case stands in `signoff/pending`.
 
 The closed-loop decks run with the configuration's options (gear, reltol 3e-4, chgtol
-1e-16). CLK_BUCK and the replay trigger are repeating PWL sources, and no board
-capacitor sits on a pin node (`doc/failures/switch-edge-timestep.md`). The rehearsal took
-69.0 minutes on 8 cores, with 419 CPU-minutes in the runs that finished and four runs cut
-at their 20-minute limit (`doc/cpu_time.rst`), over the 45-minute aim.
+1e-16); the system and search decks keep trtol at 7. CLK_BUCK and the replay trigger are
+repeating PWL sources, and no board capacitor sits on a pin node
+(`doc/failures/switch-edge-timestep.md`). The rehearsal took 116.7 minutes on 8 cores, with
+657.0 CPU-minutes in all (`doc/cpu_time.rst`), over the 90-minute aim. Its three system
+runs took 61.0, 64.5 and 82.8 minutes (typical, slow, fast) and could start only 32.5
+minutes in, once the rows ahead of them had started their runs, because signoff starts
+runs in the order of the rows and the locked limits list the system rows after the
+regulation, efficiency, epulse and offset rows.
 
 ## Commands
 
-Both commands work on a fresh machine of the chip kind and install what they need
+Every command works on a fresh machine of the chip kind and installs what it needs
 (`scripts/install-deps`: Debian's python3-venv, then numpy, pytest and matplotlib in
 `build/venv`).
 
@@ -174,12 +180,11 @@ Both commands work on a fresh machine of the chip kind and install what they nee
 | `make search` | runs one whole search on transistors at typical (the search bench to its lock, by hand with no time cap), outside CI; it takes hours (`doc/search_typical.md`) |
 | `make energy-table` | runs the epulse bench at typical at VIN 1.5, 1.8, 2.1 and 2.4 V and writes `rtl/rovmep_energy_table.sv`, outside CI |
 
-Every closed-loop run of the regulation and efficiency benches runs through at every
-corner. The system bench needs about two hours at typical and the search bench more,
-far more than their 20-minute run limit, because the closed loop costs
-several CPU-seconds per simulated microsecond and a running replica ring thousands of
-steps more (`doc/failures/search-run-time.md`). `make sim` plots the run up to where it
-stopped and then exits with an error that says so.
+Every closed-loop run of the regulation, efficiency and system benches runs through at
+every corner. A whole search on transistors does not fit in CI: the bench load's two
+rings cost about 30 CPU-s per simulated microsecond, and a search needs a few hundred
+microseconds. CI runs its first 20 us, and `make search` runs it once
+(`doc/search_typical.md`).
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45,
 Icarus Verilog, KLayout, Magic, Netgen and the IHP kit in `$PDK_ROOT`. The last line of a `signoff run` is its

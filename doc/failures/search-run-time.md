@@ -65,7 +65,7 @@ as well. Both rows stay in `signoff/pending` as unmet, with this analysis as the
 The system bench now runs through at every corner in CI. The ring runs only from the last
 settling pulse before a window to its capture, and the deck keeps trtol at 7, which
 ngspice otherwise lowers to 1 for the whole circuit once a d_cosim device is present
-(design review N15). Its runs start after about 270 CPU-minutes of earlier rows, because
+(design review N15). Its runs start after about 250 CPU-minutes of earlier rows (32.5 minutes into the CI rehearsal of 27e3b98), because
 signoff starts the runs in the order of the rows, and the locked limits list the system
 rows after the regulation, efficiency, epulse and offset rows.
 
@@ -75,5 +75,7 @@ ring, so every code step and window takes half the simulated time while the mini
 at 500 mV (2.2394 against 2.2463 pJ per cycle and copy at 500 and 520 mV, load bench with
 two copies at typical). With the two load rings running for the whole run it still costs
 about 30 CPU-s per simulated microsecond (a 5 us run at typical took 153 s), so a whole
-search takes hours. CI runs its first 20 us, and `make search` runs it once to its lock
-(`doc/search_typical.md`). The row stays in `signoff/pending`.
+search takes hours. CI runs its first 20 us, and `make search` runs it once to its lock.
+Its run at e984a7d locked at code 3 (500 mV, the load's minimum) at 259.0 us after six
+windows, in 11,723 CPU-s (`doc/search_typical.md`). The row stays in `signoff/pending`,
+because CI cannot run it.
