@@ -60,8 +60,8 @@ Vshift SHIFT 0 0
 .ic v(VOUT)=0.58
 
 * Set the run length
-* A whole search needs several hundred microseconds and hours of CPU time, so CI runs the
-* first 20 us (the first window at code 7) and make search runs the whole search to 1500 us.
+* A whole search needs several hundred microseconds and hours of CPU time, so CI runs only
+* the first 20 us, which end inside the first window, and make search runs it to 1500 us.
 .param search_stop=20u
 .csparam search_stop={search_stop}
 

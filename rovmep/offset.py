@@ -16,7 +16,8 @@ DEFAULT_VCM = 0.51
 # precondition.
 LOW_V = -0.040
 HIGH_V = 0.024
-# Eight steps resolve 0.25 mV, a sixteenth of the 4 mV sigma limit; ten cost CI 27 CPU-minutes more.
+# Eight steps resolve 0.25 mV, a sixteenth of the 4 mV sigma limit. The offset runs of a CI
+# rehearsal took 161 CPU-minutes with ten steps (25d8e7d) and 147 with eight (27e3b98).
 STEPS = 8
 OVERDRIVE_V = 1e-3
 CODE_ZERO = 0.44

@@ -8,7 +8,8 @@ with its own ring, so its minimum stays at 500 mV while code steps and windows t
 the simulated time. The run is at typical (VIN 1.8 V, VDD 1.2 V, 27 C), starts from VOUT at
 580 mV, and has no time cap.
 
-A whole search cannot run in CI, so CI runs the bench's first 20 us and the row
+A whole search cannot run in CI, so CI runs the bench's first 20 us, which end inside the
+first window at code 7, and the row
 search_typical stays in `signoff/pending` with this run as its best figure.
 
 ## Result
@@ -19,7 +20,7 @@ search_typical stays in `signoff/pending` with this run as its best figure.
 | Locked code | 3 (500 mV), the bench load's minimum (load bench at typical: 2.2393 pJ per cycle at 500 mV, 2.2463 at 520 mV) |
 | LOCK rises at | 259.0 us |
 | Windows, decisions | 6, 5 |
-| CPU time | 11,723 s (195 CPU-minutes, ngspice on one thread) |
+| CPU time | 11,723 s (195 CPU-minutes, ngspice on one thread, with the 0.1 us netlist run of about 15 s) |
 | Wall time | 210.4 minutes, beside other simulations on an 8-core machine |
 
 At e984a7d the ring and shifter ran from the no-fire decision that starts a window's
