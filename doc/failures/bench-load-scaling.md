@@ -4,8 +4,9 @@ To halve the simulated time of the search, the bench load was first scaled with 
 parameters csc and lsc. The load bench at typical with csc = lsc = 2, 3 and 4 kept the ring
 period, but the energy per cycle no longer scaled: at 580 mV two times the size drew
 19.16 uW against 26.88 uW at one, and the least energy per cycle moved to 580 mV. The
-switched capacitor is one cap_cmim of 58 um by 58 um times csc, which leaves the model's
-range of 7 to 75 um at csc = 2, so its charge no longer grows with its width.
+switched capacitor is one cap_cmim 58 um long and 58 um times csc wide, so at csc = 2 it is
+116 um wide, beyond the 75 um that the kit's model file gives for its RF MIM capacitor. The
+cause was not traced further.
 
 ## Fix
 
