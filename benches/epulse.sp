@@ -9,8 +9,7 @@
 * The energy goes as T_HS squared. With reltol=1e-3 the energies scattered
 * by about 1 % from code to code, and one run stopped with a timestep
 * failure at the high-side turn-off.
-* chgtol 1e-16 keeps the small-node term at reltol times chgtol as these figures were measured
-.option reltol=1e-4 chgtol=1e-16
+.option reltol=1e-4
 
 * Tracking low-side code of the vin in force
 .param lsn = {max(0, min(7, floor(2*(vin-0.58)/0.58 - 3)))}

@@ -7,8 +7,7 @@
 
 * Tighter relative tolerance for the high-side turn-on
 * With reltol=1e-3 the turn-on came out up to 0.25 ns late.
-* chgtol 1e-16 keeps the small-node term at reltol times chgtol as these figures were measured
-.option reltol=1e-4 chgtol=1e-16
+.option reltol=1e-4
 
 * Tracking low-side code of the corner's vin
 .param lsn = {max(0, min(7, floor(2*(vin-0.58)/0.58 - 3)))}

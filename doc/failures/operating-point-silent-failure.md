@@ -32,4 +32,14 @@ A larger iteration limit (`itl1=500`) and more gmin and source steps did not hel
 The regulation deck now sets `.option rshunt=1e12`, a 1 Tohm shunt from every node to
 ground (1 pA at 1 V). With it, gmin stepping converged at slow, codes 0, 4 and 7, and VOUT
 started at the code. This is a workaround for a weak operating point, not a cure, and
-the check in the post script stays. Only the regulation deck carries it.
+the check in the post script stays. The regulation, step and system decks carry it.
+
+## In the system bench
+
+The system bench starts from an empty output. In the CI rehearsals of 27e3b98 and dda8224
+its slow run failed in gmin and source stepping and fell back to a transient operating
+point, which left VOUT at 0 V and VREF06 at 0.6 V (27e3b98), and signoff noted that a node
+may float. Trial operating points of a copy of the slow run folder of 27e3b98 (a 2 ns
+transient) fell back the same way without the shunt and converged in dynamic gmin
+stepping with `.option rshunt=1e12`, with the configuration's options of either commit.
+The system deck now carries the shunt too.
