@@ -45,13 +45,6 @@ Vwin4 WIN4 0 {vdd}
 
 .ic v(VOUT)=0
 
-* Operating point aid
-* At slow, 0 C, the operating point failed in gmin and source stepping and ngspice fell back
-* to a transient one. A 1 Tohm shunt on every node (1 pA at 1 V) lets gmin stepping converge,
-* as in the regulation deck. It is a workaround, not a cure
-* (doc/failures/operating-point-silent-failure.md).
-.option rshunt=1e12
-
 .control
 set num_threads=1
 * Keep trtol at 7: with an XSPICE device ngspice would lower it to 1 for the whole circuit

@@ -9,7 +9,6 @@ module rovmep_tester #(
     output logic done
 );
     // Wait for LOCK, then hold SHIFT for the whole count and two cycles of synchroniser delay
-    // DONE ends the bench run as SHIFT falls, once the last bit has been read.
     initial begin
         shift = 1'b0;
         done  = 1'b0;
@@ -18,6 +17,7 @@ module rovmep_tester #(
         #10 shift = 1'b1;
         repeat (BITS + 2) @(posedge clk_buck);
         #10 shift = 1'b0;
+        repeat (2) @(posedge clk_buck);
         done = 1'b1;
     end
 endmodule

@@ -13,7 +13,7 @@ CONFIG = "signoff/rovmep.toml"
 def run_bench(out):
     """The step bench at typical through signoff, one ngspice thread; returns its waves."""
     command = ["signoff", "sim", CONFIG, "step", "--corner", "typical", "-j", "1", "--out", str(out / "signoff")]
-    progress(" ".join(command) + "  (about four CPU-minutes)")
+    progress(" ".join(command) + "  (about five CPU-minutes)")
     done = subprocess.run(command)
     if done.returncode != 0:
         raise MeasureError("signoff sim of the step bench failed")

@@ -97,8 +97,8 @@ Each has zero DRC errors and an LVS match. The pictures are made by `make pictur
 These figures come from the run folders of a CI rehearsal (`bash .ci/run` on a clean
 clone of commit 27e3b98, 2026-12-21, 8 cores, empty HOME), except where a row names
 another run. It exited 0 with SIGNOFF OPEN, and every row that failed is in
-`signoff/pending`. The commits after it change text, and raise two caps so that each is
-twice its bench's longest run there: the search bench's from 30 to 45 minutes (its run
+`signoff/pending`. The tree now differs from that commit only in text and comments, and in
+two caps raised so that each is twice its bench's longest run there: the search bench's from 30 to 45 minutes (its run
 took 20.2) and the system bench's from 160 to 170 (82.8 at fast).
 
 A bench that holds the comparator, the high-side one-shot or the level shifter simulates
@@ -162,7 +162,11 @@ repeating PWL sources, and no board capacitor sits on a pin node
 runs took 61.0, 64.5 and 82.8 minutes (typical, slow, fast) and could start only 32.5
 minutes in, once the rows ahead of them had started their runs, because signoff starts
 runs in the order of the rows and the locked limits list the system rows after the
-regulation, efficiency, epulse and offset rows.
+regulation, efficiency, epulse and offset rows. In the CI rehearsal of dda8224, gear with
+reltol 1e-3 and chgtol 3e-17 cut the system, replay and efficiency runs by about a third
+and the whole run to 86.0 minutes, but stopped four low-side replays and the slow
+efficiency and system runs in the low-side one-shot's detector, so the options stay
+(`doc/failures/charge-tolerance.md`).
 
 ## Commands
 

@@ -126,6 +126,52 @@ Since 3e-16 does not hold the comparator, this saving is not available, and the 
 must be won elsewhere, for example in the steps that a running ring takes for each
 period.
 
+## reltol 1e-3 with chgtol 3e-17
+
+The small-node term is reltol times chgtol, so gear with reltol 1e-3 and chgtol 3e-17
+holds a latch node as 3e-4 with 1e-16 does, and loosens the step everywhere else. The
+CI rehearsal of dda8224 ran every bench that way (stage and epulse kept their own reltol
+1e-4 with chgtol 1e-16). It took 86.0 minutes and ended in SIGNOFF FAIL.
+
+| Bench | CPU at 3e-4, 1e-16 (27e3b98) | CPU at 1e-3, 3e-17 (dda8224) | Result at 1e-3 |
+|---|---|---|---|
+| system, typical | 3,658 s | 2,379 s | 91.58 us, +0.50 mV, count 95 of 96 edges |
+| system, fast | 4,966 s | 3,326 s | 44.59 us, +2.21 mV, count 530 of 531 edges |
+| system, slow | 3,866 s | stopped at 2.579 us | |
+| replay_ls, eight codes | 819 to 870 s a run | 559 to 569 s a run | codes 2, 5, 6 and 7 stopped at 3.564, 71.564, 103.564 and 92.563 us |
+| efficiency, slow | 590 s | stopped at 37.55 us | |
+| replay_cmp, eight codes | 3,444 s | 2,466 s | 1000 decisions, none unresolved |
+| offset, 270 runs | 8,830 s | 7,592 s | sigma within 0.015 mV |
+| regulation, 14 runs | 3,225 s | 3,032 s | within 0.2 mV |
+
+The replay stops fall 63.5 to 64.4 ns after the trigger's rising edge, and the slow
+system stop 79 ns after a rising CLK_BUCK edge. Reruns of the code 2 replay folder
+(3.564 us, 22 CPU-s) and of the slow system folder stopped at the same instants, and both
+in the low-side one-shot's detector: the ramp has crossed the threshold, `doneb` is
+falling, `done` has reached 0.46 to 0.50 V, and `armed` and the stack node `aq_x` have
+risen 2 to 8 mV above VDD as `done` rises on the gates of `XMaq_p1` and `XMaq_n1`. In the
+replay the power stage is quiet, with the low side on and LX near -10 mV, although
+ngspice names `vin_pin`. The slow efficiency stop (50 ns after a rising edge, node
+`vin_rail`) was not rerun to its instant.
+
+Trials on copies of the code 2 replay folder of dda8224, one change each, several side by side:
+
+| Change | Result |
+|---|---|
+| `itl4=50` | same stop at 3.564 us |
+| `vntol=1e-7` | stop at 54.56 us |
+| chgtol 1e-17 | past 3.564 us; ended by hand unfinished after 26 minutes, against 14 for a whole run in CI |
+| reltol 6e-4, chgtol 5e-17 | past 3.564 us; ended by hand unfinished after 26 minutes |
+| 5 fF more on `done` and `doneb` | stop at 85.56 us |
+| 1 fF on the stack nodes `aq_x` and `ab_x` | stop at 85.56 us |
+| 5 fF more on `armed` and `armedn` (ideal) | 125 pulses, 584 CPU-s; the other codes were ended by hand unfinished |
+| 5 fF cap_cmim on `armed` and `armedn`, as on the comparator's latch, all eight codes | code 6 stopped at 56.56 us; the other seven were ended by hand unfinished |
+
+The stop is therefore not held by a capacitor on one node of the arming latch, and the
+configuration keeps gear, reltol 3e-4 and chgtol 1e-16. The saving, a third of the
+system, replay and efficiency runs, needs a low-side detector whose firing the simulator
+follows at reltol 1e-3.
+
 ## Other benches at 3e-16
 
 The regulation, stage and epulse runs used the decks of commit a19c88c. Their figures at

@@ -32,7 +32,7 @@ A larger iteration limit (`itl1=500`) and more gmin and source steps did not hel
 The regulation deck now sets `.option rshunt=1e12`, a 1 Tohm shunt from every node to
 ground (1 pA at 1 V). With it, gmin stepping converged at slow, codes 0, 4 and 7, and VOUT
 started at the code. This is a workaround for a weak operating point, not a cure, and
-the check in the post script stays. The regulation, step and system decks carry it.
+the check in the post script stays. The regulation and step decks carry it.
 
 ## In the system bench
 
@@ -42,4 +42,12 @@ point, which left VOUT at 0 V and VREF06 at 0.6 V (27e3b98), and signoff noted t
 may float. Trial operating points of a copy of the slow run folder of 27e3b98 (a 2 ns
 transient) fell back the same way without the shunt and converged in dynamic gmin
 stepping with `.option rshunt=1e12`, with the configuration's options of either commit.
-The system deck now carries the shunt too.
+
+With the shunt in the system deck, the CI rehearsal of b757032 found the operating point
+at every corner, met the system rows at typical and slow (91.561 us, +0.35 mV, 102 of 102
+edges; 135.577 us, -0.02 mV, 18 of 18), and stopped the fast run with "timestep too
+small" at 37.0006 us. A rerun of its folder by hand stopped at the same instant: 0.6 ns
+into the falling edge of the CLK_BUCK source, after a 38 ns step with every block idle,
+VOUT at 448.5 mV on its way up. This is the source-edge kind of stop in "Charge tolerance
+of the transient runs". It was not traced further, and the shunt came out of the system
+deck again, so its slow run still starts from the transient fallback.
