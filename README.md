@@ -98,8 +98,9 @@ These figures come from the run folders of a CI rehearsal (`bash .ci/run` on a c
 clone of commit 27e3b98, 2026-12-21, 8 cores, empty HOME), except where a row names
 another run. It exited 0 with SIGNOFF OPEN, and every row that failed is in
 `signoff/pending`. The tree now differs from that commit only in text and comments, and in
-two caps raised so that each is twice its bench's longest run there: the search bench's from 30 to 45 minutes (its run
-took 20.2) and the system bench's from 160 to 170 (82.8 at fast).
+two caps raised so that each is twice its bench's longest run there: the search bench's
+from 30 to 45 minutes (its run took 20.2) and the system bench's from 160 to 170 (82.8 at
+fast).
 
 A bench that holds the comparator, the high-side one-shot or the level shifter simulates
 it from its extracted layout, and every other block from its schematic. Rows marked open
