@@ -6,7 +6,8 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/rovmep_clock_gate.sv rtl/rovmep_sync.sv rtl/rovmep_window.sv \
        rtl/rovmep_cycle_counter.sv rtl/rovmep_energy_table.sv rtl/rovmep_search.sv \
-       rtl/rovmep_test.sv rtl/rovmep_ctrl.sv rtl/rovmep_cosim.sv
+       rtl/rovmep_test.sv rtl/rovmep_power_switch.sv rtl/rovmep_core.sv rtl/rovmep_ctrl.sv \
+       rtl/rovmep_cosim.sv
 VVP := build/rtl/rovmep_cosim.vvp
 SYSTEM := build/rtl/rovmep_system_cosim.vvp
 DRAWN := comparator level_shifter oneshot_hs

@@ -3,6 +3,14 @@
 * Writes both switch commands, the supply and load power, the output capacitance and the
 * low-side pins; the post script takes a window of 4 whole pulse periods for each
 * low-side code and prints efficiency_pct for the best of them.
+* The input power is VIN, VDD and VREF06 metered at their sources here, plus the power of
+* rovmep_ctrl on VDD at this corner, which the post script adds over the same window:
+* - leakage: ngspice operating points of the Yosys netlist on the kit's cell transistors
+*   and the core switch, with this run's models, supply and temperature, in the states of
+*   an Icarus run of that netlist (locked, and late in a search);
+* - dynamic: OpenSTA report_power at the activity of that run, on the kit Liberty at this
+*   corner's supply, with a pulse as often as in this run's window;
+* - the search's share, spread over the repeat interval of 2^16 pulses that follows it.
 
 .include ../circuits/rovmep_analog.sp
 .include board.sp

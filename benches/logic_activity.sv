@@ -11,7 +11,6 @@ module logic_activity #(
     localparam real BUCK_PERIOD    = 1000.0;
     localparam real DECISION_DELAY = 40.0;
     localparam real RESET_RELEASE  = 5250.0;
-    localparam int  PULSE_EVERY    = 10;
 
     logic       CLK_BUCK = 1'b0;
     logic       CLK_DIG  = 1'b0;
@@ -27,6 +26,7 @@ module logic_activity #(
 
     string      state;
     string      vcd;
+    int         pulse_every = 10;
     int         cycle = 0;
     int         ring_edges = 0;
 
@@ -58,11 +58,11 @@ module logic_activity #(
     // Drive the 1 MHz comparator clock
     always #(BUCK_PERIOD / 2) CLK_BUCK = !CLK_BUCK;
 
-    // Decide a pulse in ten
+    // Decide a pulse in pulse_every
     // DEC settles a comparator delay after each rising edge and holds for the cycle.
     always @(posedge CLK_BUCK) begin
         cycle <= cycle + 1;
-        DEC   <= #(DECISION_DELAY) (cycle % PULSE_EVERY == PULSE_EVERY - 1);
+        DEC   <= #(DECISION_DELAY) (cycle % pulse_every == pulse_every - 1);
     end
 
     // Run the ring while RING_EN is high
@@ -97,7 +97,9 @@ module logic_activity #(
             $fatal(1, "logic_activity: give +state=search or +state=idle");
         if (!$value$plusargs("vcd=%s", vcd))
             $fatal(1, "logic_activity: give +vcd=FILE");
-        $display("logic_activity: dumping the %s state into %s", state, vcd);
+        if ($value$plusargs("pulse_every=%d", pulse_every) && pulse_every < 1)
+            $fatal(1, "logic_activity: +pulse_every must be 1 or more");
+        $display("logic_activity: dumping the %s state into %s, a pulse every %0d decisions", state, vcd, pulse_every);
         $dumpfile(vcd);
 
         // Release reset between clock edges

@@ -351,4 +351,8 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
        and every bench states its cap beside it, at least twice its longest run
        in the CI rehearsal that the README names.
      - ``signoff/rovmep.toml``; ``cpu_time.rst``.
-
+   * - N18
+     - At fast the logic leaked 4.3 uW, and efficiency with it counted was 57.9 %.
+     - Serious
+     - Core power-gated behind a header switch; 27 flip-flops stay on VDD.
+     - Row ``efficiency``: 71.99 % at fast (``failures/efficiency-logic-power.md``).

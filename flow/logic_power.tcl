@@ -39,10 +39,19 @@ unset_clock_groups -asynchronous -name domains
 delete_clock [all_clocks]
 
 # Report where the activity of each pin comes from
-# The internal state pins of the Liberty flip-flops carry no activity of their own.
+# The internal state pins of the Liberty flip-flops carry no activity of their own, and
+# neither do the pins of the core's hierarchical instance or of the switch, which has no
+# Liberty view and draws no dynamic power.
 set origins [dict create]
-foreach pin [concat [get_ports *] [get_pins -hierarchical *]] {
-    if {[get_property $pin direction] eq "internal"} {
+foreach port [get_ports *] {
+    dict incr origins [lindex [get_property $port activity] 2]
+}
+foreach pin [get_pins -hierarchical *] {
+    if {[get_property $pin direction] eq "internal" || [get_property $pin is_hierarchical]} {
+        continue
+    }
+    if {[get_property [get_cells -of_objects $pin] ref_name] eq "rovmep_power_switch"} {
+        dict incr origins switch
         continue
     }
     dict incr origins [lindex [get_property $pin activity] 2]

@@ -2,7 +2,8 @@
 #
 # Run from the project's root as
 #   yosys -p "tcl flow/logic_synth.tcl LIBERTY OUTPUT_FOLDER RTL_FILE..."
-# It writes rovmep_ctrl.v (flat netlist on sg13g2_stdcell) and stat.json into OUTPUT_FOLDER.
+# It writes rovmep_ctrl.v (sg13g2_stdcell netlist of rovmep_ctrl, rovmep_core and the
+# switch's empty module) and stat.json into OUTPUT_FOLDER.
 
 yosys -import
 
@@ -17,11 +18,23 @@ set sources [lrange $argv 2 end]
 # The RTL instantiates sg13g2_lgcp_1 under SYNTHESIS, and read_slang resolves it to these.
 read_liberty -lib $liberty
 
-# Read and elaborate the RTL
-read_slang -D SYNTHESIS --top rovmep_ctrl {*}$sources
+# Read and elaborate the RTL, every instance its own module
+read_slang -D SYNTHESIS --keep-hierarchy --top rovmep_ctrl {*}$sources
 hierarchy -check -top rovmep_ctrl
 
-# Synthesise flat
+# Keep the switched core and its switch as modules of their own
+# The core's cells take VDD_CORE, so the netlist must tell them from the always-on cells.
+# The switch has no logic view, so it stays a kept black box.
+foreach module {rovmep_core rovmep_power_switch} {
+    set elaborated "$module\$rovmep_ctrl.[dict get {rovmep_core core rovmep_power_switch switch} $module]"
+    chtype -map $elaborated $module rovmep_ctrl
+    yosys rename $elaborated $module
+}
+setattr -mod -set keep_hierarchy 1 rovmep_core
+blackbox rovmep_power_switch
+setattr -set keep 1 rovmep_ctrl/t:rovmep_power_switch
+
+# Synthesise, flat below the kept modules
 synth -flatten -top rovmep_ctrl
 
 # Map onto the typical Liberty
@@ -36,5 +49,5 @@ opt_clean -purge
 
 # Check and write
 check -assert
-tee -q -o $folder/stat.json stat -json -liberty $liberty
+tee -q -o $folder/stat.json stat -json -liberty $liberty -top rovmep_ctrl
 write_verilog -noattr -noexpr -nohex -nodec $folder/rovmep_ctrl.v

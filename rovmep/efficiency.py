@@ -1,7 +1,12 @@
-"""Efficiency over whole pulse windows, best low-side code."""
+"""Efficiency over whole pulse windows, best low-side code, with the logic's power counted."""
+
+import os
+import re
+from pathlib import Path
 
 import numpy as np
 
+from . import logic_power
 from .waves import MeasureError, crossings, figure, integral, main, progress, pulse_starts, read_wrdata, run_folder, value_at
 
 FIRST_PULSE = 2
@@ -81,28 +86,49 @@ def window_energies(columns, start, stop):
     }
 
 
-def efficiency_pct(energy):
-    """Output over input energy in percent; the output is the load's energy plus the stored energy gained."""
+def efficiency_pct(energy, logic=0.0):
+    """Output over input energy in percent; the output is the load's energy plus the stored energy gained.
+
+    logic is the logic's energy over the same window, added to the input.
+    """
     energy_out = energy["load"] + energy["stored"]
     if energy["in"] <= 0 or energy_out <= 0:
         raise MeasureError(f"energy in {energy['in']:.3g} J and out {energy_out:.3g} J: both must be positive")
-    return 100 * energy_out / energy["in"]
+    if logic < 0:
+        raise MeasureError(f"the logic's energy {logic:.3g} J is negative")
+    return 100 * energy_out / (energy["in"] + logic)
 
 
-def code_efficiencies(columns, codes=LS_CODES):
-    """Efficiency in percent of each low-side code over its own window."""
-    efficiencies = {}
+def code_energies(columns, codes=LS_CODES):
+    """Window and energies of each low-side code."""
+    energies = {}
     for code, (start, stop) in code_windows(columns, codes).items():
         lone = lone_low_side_pulses(columns, start, stop)
         if lone:
             times = ", ".join(f"{1e6 * edge:.2f}" for edge in lone)
             raise MeasureError(f"low-side code {code}: low-side pulses without an HS pulse at {times} us, inside its window")
-        energy = window_energies(columns, start, stop)
-        efficiencies[code] = efficiency_pct(energy)
+        energies[code] = (start, stop, window_energies(columns, start, stop))
+    return energies
+
+
+def code_efficiencies(energies, logic_nw=0.0):
+    """Efficiency in percent of each low-side code over its own window, the logic drawing logic_nw."""
+    efficiencies = {}
+    for code, (start, stop, energy) in energies.items():
+        logic = 1e-9 * logic_nw * (stop - start)
+        efficiencies[code] = efficiency_pct(energy, logic)
         progress(f"low-side code {code} from {1e6 * start:.2f} to {1e6 * stop:.2f} us: {efficiencies[code]:.2f} % "
-                 f"({1e12 * energy['in']:.1f} pJ in, {1e12 * energy['load']:.1f} pJ to the load, "
-                 f"{1e12 * energy['stored']:+.2f} pJ stored)")
+                 f"({1e12 * energy['in']:.1f} pJ in at the pins, {1e12 * logic:.1f} pJ to the logic, "
+                 f"{1e12 * energy['load']:.1f} pJ to the load, {1e12 * energy['stored']:+.2f} pJ stored)")
     return efficiencies
+
+
+def pulse_every(start, stop, pulses=PULSES, period=logic_power.BUCK_PERIOD):
+    """CLK_BUCK cycles from one pulse to the next in a window, to the nearest whole cycle."""
+    cycles = (stop - start) / pulses / period
+    if not 1 <= cycles < 1e4:
+        raise MeasureError(f"a pulse every {cycles:.3g} cycles is outside the regulating range")
+    return max(1, round(cycles))
 
 
 def best(efficiencies):
@@ -113,13 +139,59 @@ def best(efficiencies):
     return code, efficiencies[code]
 
 
-def measure(folder=None):
+HEADER_LINE = re.compile(r"^\s*(\*|\.lib\s|\.option\s|\.temp\s|\.param\s|\.include\s+\S+\.lib\s*$)", re.I)
+
+
+def run_header(deck):
+    """The model, option and corner lines at the head of the run's deck, up to its first circuit line."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no such deck")
+    lines = []
+    for line in deck.read_text(errors="replace").splitlines():
+        if not HEADER_LINE.match(line):
+            break
+        lines.append(line)
+    if not any(re.match(r"\s*\.lib\s+\S*cornerMOSlv\.lib\s+\w+", line, re.I) for line in lines):
+        raise MeasureError(f"{deck}: no corner of the low-voltage MOS models at its head")
+    if not any(re.match(r"\s*\.temp\s", line, re.I) for line in lines):
+        raise MeasureError(f"{deck}: no temperature at its head")
+    return "\n".join(lines) + "\n"
+
+
+def corner_logic(folder, cycles):
+    """rovmep_ctrl's power at the run's corner with a pulse every cycles decisions.
+
+    The leakage decks take the models, options and temperature that this run's deck began with.
+    """
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    work = Path(folder) / "logic"
+    work.mkdir(parents=True, exist_ok=True)
+    header = work / "header.spice"
+    header.write_text(run_header(Path(folder) / "run.sp"))
+    return logic_power.corner_power(work, header, vdd, cycles)
+
+
+def measure(folder=None, logic_at_corner=corner_logic):
     folder = folder or run_folder()
     columns = read_wrdata(folder / "efficiency.txt", COLUMNS)
     check_start(columns)
-    code, value = best(code_efficiencies(columns))
+    energies = code_energies(columns)
+    progress("analog top alone, at its pins")
+    code, analog = best(code_efficiencies(energies))
+
+    # Logic at the corner, at the pulse rate of the best code
+    start, stop, _ = energies[code]
+    logic = logic_at_corner(folder, pulse_every(start, stop))
+
+    progress(f"with the logic's {logic.average:.1f} nW")
+    code, value = best(code_efficiencies(energies, logic.average))
     figure("efficiency_pct", value)
     figure("best_ls_code", code)
+    figure("analog_efficiency_pct", analog)
+    figure("logic_power_nw", logic.average)
+    figure("logic_idle_leakage_nw", logic.idle_leakage)
+    figure("logic_idle_dynamic_nw", logic.idle_dynamic)
 
 
 if __name__ == "__main__":

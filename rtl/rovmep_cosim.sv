@@ -14,7 +14,7 @@ module rovmep_cosim #(
     assign {clk_buck, clk_dig, rst_n, dec, test, tcode[0], tcode[1], tcode[2], win4, shift,
             ls_code[0], ls_code[1], ls_code[2]} = din;
     // The window request is brought out for the benches only
-    assign dout = {code[0], code[1], code[2], ring_en, shift_en, sdo, lock, ctrl.req};
+    assign dout = {code[0], code[1], code[2], ring_en, shift_en, sdo, lock, ctrl.core.req};
 
     rovmep_ctrl #(.REPEAT(REPEAT)) ctrl (
         .CLK_BUCK (clk_buck),

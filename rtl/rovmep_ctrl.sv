@@ -22,30 +22,42 @@ module rovmep_ctrl #(
 );
     localparam int TIMER_WIDTH = $clog2(REPEAT > TIMEOUT ? REPEAT : TIMEOUT);
 
-    logic                   root_pulse, clk_root, clk_control, clk_timer, clk_upper, clk_register, clk_test;
+    logic                   root_pulse, clk_root, clk_control, clk_timer, clk_upper;
     logic                   rst_meta, rst_n_buck;
-    logic                   test, test_q, win4, shift;
-    logic [2:0]             tcode;
+    logic                   test, test_q;
     logic                   sleep, wake;
-    logic                   req, ack, ring_en, timing, done, done_win4;
-    logic [WIDTH-1:0]       count, register;
+    logic                   core_on;
+    // core_ready is the sequencer's state and also the core's asynchronous reset
+    /* verilator lint_off SYNCASYNCNET */
+    logic                   core_ready;
+    /* verilator lint_on SYNCASYNCNET */
+    logic                   locked;
+    logic [2:0]             code_hold;
     logic [TIMER_WIDTH-1:0] timer;
     logic [3:0]             timer_low;
     logic [TIMER_WIDTH-5:0] timer_high;
     logic                   advance, timeout, expired;
+    // Core outputs are nets, so that a forced value is released back to the core's drivers
+    wire  [2:0]             core_search_code, core_test_code;
+    wire                    core_search_locked, core_test_lock, core_test;
+    wire                    core_ring_en, core_sdo, core_timing;
     logic [2:0]             search_code, test_code;
-    logic                   search_run, search_restart, search_locked, search_take;
-    logic                   test_restart, test_lock;
-    logic                   active, run, restart;
-    logic                   load, shifting;
-    logic [7:0]             skip, search_skip;
+    logic                   search_locked, test_lock, test_mode, ring_en, sdo, timing;
+
+    // Check the core width
+    // The core is instantiated without an override, so that synthesis sees the plain module name.
+    if (WIDTH != 18) begin : width_check
+        $error("rovmep_ctrl: WIDTH must be 18, the width of rovmep_core");
+    end
 
     // Clock gates
     // Locked and idle, only the root gate sees the clock, and it passes only after pulse
     // cycles (DEC high), which the repeat timer counts. TEST reaches the root and control
     // gates without a synchroniser so that it can wake the logic. The gate's own latch
     // holds the enable while its clock is high, so a TEST edge cannot cut a clock pulse.
-    assign sleep = search_locked && !expired && !test && !test_q;
+    // RST_N holds sleep low. The registers are clear in reset anyway, but a reset held from
+    // time zero raises no edge in simulation, and only a running clock then brings it to them.
+    assign sleep = RST_N && locked && !expired && !test && !test_q;
     assign wake  = TEST ^ test;
 
     // Root gate on CLK_BUCK itself, inverted behind the gate
@@ -60,9 +72,11 @@ module rovmep_ctrl #(
 
     assign clk_root = ~root_pulse;
 
+    // Keep the control clock until the core is off
+    // The root gate still passes pulse cycles only, so the core switches off on the next two pulses.
     rovmep_clock_gate control_gate (
         .clk    (clk_root),
-        .enable (!sleep || wake),
+        .enable (!sleep || wake || core_on),
         .gated  (clk_control)
     );
 
@@ -78,18 +92,6 @@ module rovmep_ctrl #(
         .gated  (clk_upper)
     );
 
-    rovmep_clock_gate register_gate (
-        .clk    (clk_control),
-        .enable (load || shifting),
-        .gated  (clk_register)
-    );
-
-    rovmep_clock_gate test_gate (
-        .clk    (clk_control),
-        .enable (TEST || test || test_q),
-        .gated  (clk_test)
-    );
-
     // Reset release, CLK_BUCK domain
     always_ff @(posedge clk_control or negedge RST_N) begin
         if (!RST_N) begin
@@ -101,72 +103,96 @@ module rovmep_ctrl #(
         end
     end
 
-    // Pin synchronisers
-    rovmep_sync #(.WIDTH(2)) mode_pins (
+    // Synchronise TEST for sleep and wake-up
+    rovmep_sync #(.WIDTH(1)) test_pin (
         .clk   (clk_control),
         .rst_n (rst_n_buck),
-        .d     ({TEST, WIN4}),
-        .q     ({test, win4})
+        .d     (TEST),
+        .q     (test)
     );
 
-    rovmep_sync #(.WIDTH(4)) test_pins (
-        .clk   (clk_test),
-        .rst_n (rst_n_buck),
-        .d     ({TCODE, SHIFT}),
-        .q     ({tcode, shift})
+    // Sequence the core supply
+    // The switch turns on first, and isolation and the core's reset are released one full
+    // cycle later, once the core supply has settled. Switching off runs in the reverse order.
+    always_ff @(posedge clk_control or negedge rst_n_buck) begin
+        if (!rst_n_buck) begin
+            core_on    <= 1'b0;
+            core_ready <= 1'b0;
+        end else if (!sleep) begin
+            if (!core_on)
+                core_on <= 1'b1;
+            else
+                core_ready <= 1'b1;
+        end else begin
+            if (core_ready)
+                core_ready <= 1'b0;
+            else
+                core_on <= 1'b0;
+        end
+    end
+
+    // Header switch of VDD_CORE
+    rovmep_power_switch switch (.OFF(!core_on));
+
+    // Switched core, held in reset while it is off
+    rovmep_core core (
+        .clk_control   (clk_control),
+        .CLK_DIG       (CLK_DIG),
+        .rst_n         (core_ready),
+        .DEC           (DEC),
+        .TEST          (TEST),
+        .TCODE         (TCODE),
+        .WIN4          (WIN4),
+        .SHIFT         (SHIFT),
+        .LS_CODE       (LS_CODE),
+        .test_q        (test_q),
+        .timeout       (timeout),
+        .expired       (expired),
+        .test          (core_test),
+        .search_code   (core_search_code),
+        .search_locked (core_search_locked),
+        .test_code     (core_test_code),
+        .test_lock     (core_test_lock),
+        .ring_en       (core_ring_en),
+        .sdo           (core_sdo),
+        .timing        (core_timing)
     );
 
-    // Mode change restarts the window
+    // Isolate the core outputs, 0 while the core is off
+    assign search_code   = core_search_code & {3{core_ready}};
+    assign search_locked = core_search_locked && core_ready;
+    assign test_code     = core_test_code & {3{core_ready}};
+    assign test_lock     = core_test_lock && core_ready;
+    assign test_mode     = core_test && core_ready;
+    assign ring_en       = core_ring_en && core_ready;
+    assign sdo           = core_sdo && core_ready;
+    assign timing        = core_timing && core_ready;
+
+    // Delay the core's TEST by a cycle for the mode change
+    // test_q follows only while the core is ready, so that a tester woken with the core still
+    // sees the TEST entry.
     always_ff @(posedge clk_control or negedge rst_n_buck) begin
         if (!rst_n_buck)
             test_q <= 1'b0;
-        else
-            test_q <= test;
+        else if (core_ready)
+            test_q <= test_mode;
     end
 
-    assign active  = !test && !test_q;
-    assign run     = test_q || search_run;
-    assign restart = (test != test_q) || (test_q ? test_restart : search_restart);
+    // Retain the lock and the code
+    always_ff @(posedge clk_control or negedge rst_n_buck) begin
+        if (!rst_n_buck) begin
+            locked    <= 1'b0;
+            code_hold <= 3'd7;
+        end else begin
+            if (expired || test || test_q)
+                locked <= 1'b0;
+            else if (core_ready)
+                locked <= search_locked;
 
-    rovmep_window window (
-        .clk       (clk_control),
-        .rst_n     (rst_n_buck),
-        .dec       (DEC),
-        .run       (run),
-        .restart   (restart),
-        .hold      (!test_q),
-        .win4      (win4),
-        .ack       (ack),
-        .timeout   (timeout),
-        .req       (req),
-        .ring_en   (ring_en),
-        .timing    (timing),
-        .done      (done),
-        .done_win4 (done_win4)
-    );
-
-    // Cycle counter
-    // Its reset is released from the CLK_BUCK domain: RING_EN is low from reset until the
-    // first no-fire decision, so no CLK_DIG edge comes near the release.
-    // Pulse-energy scale of the search's counts
-    // The counter drops this share of ring edges, so that each count stands for cycles per
-    // unit of energy as at code 7. Test mode counts every edge. LS_CODE is a static setting.
-    rovmep_energy_table energy (
-        .code    (search_code),
-        .ls_code (LS_CODE),
-        .skip    (search_skip)
-    );
-
-    assign skip = test_q ? 8'd0 : search_skip;
-
-    rovmep_cycle_counter #(.WIDTH(WIDTH)) counter (
-        .clk_dig (CLK_DIG),
-        .rst_n   (rst_n_buck),
-        .req     (req),
-        .skip    (skip),
-        .ack     (ack),
-        .count   (count)
-    );
+            if (core_ready)
+                code_hold <= search_code;
+        end
+    end
 
     // Shared timer: window time-out in cycles, repeat interval in pulses
     // It returns to zero on the first clock after each use. The upper bits are clocked
@@ -194,56 +220,14 @@ module rovmep_ctrl #(
     assign timer = {timer_high, timer_low};
 
     assign timeout = timing && timer == TIMER_WIDTH'(TIMEOUT - 1);
-    assign expired = search_locked && timer == TIMER_WIDTH'(REPEAT - 1);
-
-    rovmep_search #(.WIDTH(WIDTH)) search (
-        .clk      (clk_control),
-        .rst_n    (rst_n_buck),
-        .active   (active),
-        .done     (done),
-        .expired  (expired),
-        .count    (count),
-        .previous (register),
-        .code     (search_code),
-        .run      (search_run),
-        .restart  (search_restart),
-        .locked   (search_locked),
-        .take     (search_take)
-    );
-
-    rovmep_test tester (
-        .clk       (clk_test),
-        .rst_n     (rst_n_buck),
-        .test      (test),
-        .test_q    (test_q),
-        .tcode     (tcode),
-        .win4      (win4),
-        .shift     (shift),
-        .done      (done),
-        .done_win4 (done_win4),
-        .code      (test_code),
-        .restart   (test_restart),
-        .lock      (test_lock)
-    );
-
-    // Count register: the previous code's count while searching, the shift register in test mode
-    // The counter holds its count from the capture until the next window's acknowledging edge.
-    assign shifting = test_q && shift;
-    assign load     = done && (test_q ? !shift : search_take);
-
-    always_ff @(posedge clk_register or negedge rst_n_buck) begin
-        if (!rst_n_buck)
-            register <= '0;
-        else if (shifting)
-            register <= {register[WIDTH-2:0], 1'b0};
-        else
-            register <= count;
-    end
+    assign expired = locked && timer == TIMER_WIDTH'(REPEAT - 1);
 
     // Outputs
-    assign CODE     = test_q ? test_code : search_code;
+    // CODE isolates the search code in the same expression that selects the held code, so that
+    // no zero code reaches the pin in between while core_ready changes.
+    assign CODE     = test_q ? test_code : (core_search_code & {3{core_ready}}) | (code_hold & {3{!core_ready}});
     assign RING_EN  = ring_en;
     assign SHIFT_EN = ring_en;
-    assign SDO      = register[WIDTH-1];
-    assign LOCK     = test_q ? test_lock : search_locked;
+    assign SDO      = sdo;
+    assign LOCK     = test_q ? test_lock : locked;
 endmodule

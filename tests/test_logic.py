@@ -10,8 +10,9 @@ import pytest
 ROOT = Path(__file__).parent.parent
 LOGIC = ROOT / "tests/logic"
 RTL = ["rovmep_clock_gate", "rovmep_sync", "rovmep_window", "rovmep_cycle_counter", "rovmep_energy_table",
-       "rovmep_search", "rovmep_test", "rovmep_ctrl"]
-BENCHES = ["lock_rule", "count_exact", "capture_hold", "ring_window", "clock_gating", "energy_weight"]
+       "rovmep_search", "rovmep_test", "rovmep_power_switch", "rovmep_core", "rovmep_ctrl"]
+BENCHES = ["lock_rule", "count_exact", "capture_hold", "ring_window", "clock_gating", "energy_weight",
+           "power_gating"]
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 
 

@@ -8,7 +8,7 @@ module capture_hold_tb;
     bit captured_since_open = 1'b1;
 
     // Count requests that end without a capture
-    always @(posedge dut.req) begin
+    always @(posedge dut.core.req) begin
         if (!captured_since_open)
             aborted++;
         opened++;
@@ -16,7 +16,7 @@ module capture_hold_tb;
         $display("window %0d opens at code %0d", opened, code);
     end
     always @(posedge clk_buck)
-        if (dut.window.done === 1'b1) begin
+        if (dut.core.window.done === 1'b1) begin
             captured++;
             captured_since_open = 1'b1;
         end

@@ -10,9 +10,9 @@ module clock_gating_tb;
 
     // Register clocks inside the logic
     always @(posedge dut.clk_control) if (counting) control_edges++;
-    always @(posedge dut.clk_register) if (counting) register_edges++;
-    always @(posedge dut.clk_test) if (counting) test_edges++;
-    always @(posedge dut.counter.clk_count) if (counting) count_edges++;
+    always @(posedge dut.core.clk_register) if (counting) register_edges++;
+    always @(posedge dut.core.clk_test) if (counting) test_edges++;
+    always @(posedge dut.core.counter.clk_count) if (counting) count_edges++;
     always @(posedge dut.clk_timer) if (counting) timer_edges++;
     always @(negedge clk_buck) if (counting && dec) pulses++;
 
@@ -21,10 +21,13 @@ module clock_gating_tb;
         int searches;
 
         // Lock, then watch 40 idle cycles with a pulse on every fifth
+        // The control clock runs on for two pulses after lock to switch the core off, so the
+        // watch starts once the switch is off.
         pulse_every = 5;
         reset_logic();
         wait_lock(20000, seen);
         check(seen, "the search locks");
+        wait (dut.core_on === 1'b0);
         repeat (3) @(posedge clk_buck);
         counting = 1'b1;
         repeat (40) @(posedge clk_buck);
@@ -52,7 +55,8 @@ module clock_gating_tb;
         repeat (3) @(posedge clk_buck);
         test = 1'b1;
         tcode = 3'd2;
-        repeat (6) @(posedge clk_buck);
+        // A core that is off takes four cycles more: switch, release, and its own TEST synchroniser
+        repeat (10) @(posedge clk_buck);
         check(code === 3'd2, "TEST wakes the logic and forces TCODE");
         wait_lock(2000, seen);
         check(seen, "a test-mode count is captured");

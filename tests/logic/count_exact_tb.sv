@@ -9,17 +9,17 @@ module count_exact_tb;
 
     // Ring edges inside each window request, as the logic should count them
     always @(posedge clk_dig)
-        if (dut.req === 1'b1)
+        if (dut.core.req === 1'b1)
             edges++;
-    always @(posedge dut.req)
+    always @(posedge dut.core.req)
         edges = 0;
 
     // Compare each capture with the edges of its window
     always @(posedge clk_buck)
-        if (dut.window.done === 1'b1) begin
+        if (dut.core.window.done === 1'b1) begin
             windows++;
-            check(dut.count === 18'(edges),
-                  $sformatf("window %0d: count %0d, ring edges %0d", windows, dut.count, edges));
+            check(dut.core.count === 18'(edges),
+                  $sformatf("window %0d: count %0d, ring edges %0d", windows, dut.core.count, edges));
         end
 
     initial begin

@@ -24,9 +24,9 @@ module energy_weight_tb;
 
     // Ring edges inside each window request
     always @(posedge clk_dig)
-        if (dut.req === 1'b1)
+        if (dut.core.req === 1'b1)
             edges++;
-    always @(posedge dut.req)
+    always @(posedge dut.core.req)
         edges = 0;
 
     task automatic search_once(input real aim, input string what, output logic [2:0] locked_code,
@@ -36,9 +36,9 @@ module energy_weight_tb;
         lowest = 3'd7;
         reset_logic();
         wait (code === 3'd6);
-        wait (dut.window.done === 1'b1);
+        wait (dut.core.window.done === 1'b1);
         raw = edges;
-        scaled = int'(dut.count);
+        scaled = int'(dut.core.count);
         wait_lock(4000, seen);
         locked_code = code;
         $display("%s: %0d ring edges at code 6 (count %0d) against %0d at code 7, lowest code %0d, locked at code %0d",

@@ -10,7 +10,7 @@ module ring_window_tb;
     // Cycles from RING_EN rising to the window request
     always @(posedge ring_en)
         ring_rise_cycle = cycle;
-    always @(posedge dut.req) begin
+    always @(posedge dut.core.req) begin
         lead = cycle - ring_rise_cycle;
         if (lead > worst_lead)
             worst_lead = lead;
@@ -19,19 +19,19 @@ module ring_window_tb;
     // RING_EN must rise at the last settling pulse
     always @(negedge clk_buck) begin
         if (ring_en === 1'b1 && !ring_before &&
-            !(dut.window.pulses == 5'd3 || dut.window.state == dut.window.READY))
+            !(dut.core.window.pulses == 5'd3 || dut.core.window.state == dut.core.window.READY))
             early_rises++;
         ring_before = ring_en === 1'b1;
     end
 
     // RING_EN must fall at each capture
     always @(posedge clk_buck) begin
-        if (dut.window.done === 1'b1) begin
+        if (dut.core.window.done === 1'b1) begin
             windows++;
             if (ring_en === 1'b1)
                 late_drops++;
         end
-        if (ring_en === 1'b1 && dut.req === 1'b0 && dut.ack === 1'b0 && cycle - ring_rise_cycle > 40)
+        if (ring_en === 1'b1 && dut.core.req === 1'b0 && dut.core.ack === 1'b0 && cycle - ring_rise_cycle > 40)
             ring_outside = 1'b1;
     end
 

@@ -36,7 +36,8 @@ and shifts the plain count out.
 | ring | `circuits/ring.sp` | VOUT | replica ring with a NAND enable |
 | level_shifter | `circuits/level_shifter.sp`, drawn | VOUT, VDD | subthreshold shifter from the ring to CLK_DIG |
 | rovmep_analog | `circuits/rovmep_analog.sp` | | the blocks wired together, with wire estimates |
-| rovmep_ctrl | `rtl/` | VDD | search, pulse counter, 18-bit cycle counter with the pulse-energy scale, handshake, test mode, clock gates |
+| rovmep_ctrl | `rtl/` | VDD, VDD_CORE | always-on part on VDD: repeat timer, reset release, TEST synchroniser, core sequencer, held code and lock, clock gates; switched core (`rtl/rovmep_core.sv`) on VDD_CORE: search, pulse counter, 18-bit cycle counter with the pulse-energy scale, handshake, test mode |
+| power switch | `circuits/rovmep_power_switch.sp` | VDD | sg13_lv_pmos header from VDD to VDD_CORE, off while the search is locked |
 
 ## Pins
 
@@ -68,6 +69,15 @@ clock the core. The bench load carries such a clock of its own.
 Once locked, the search waits 2^16 pulses (a module parameter) and searches again from code
 7. The repeat interval is counted in pulses so that the locked logic is clocked only after
 a pulse: about 0.65 s at 10 uW, longer at lighter loads.
+
+While the search is locked, the logic's core is switched off. The sequencer first isolates
+the core's outputs and holds it in reset, then turns the header off, on two successive
+pulse cycles. CODE is then driven from a held copy, and LOCK from a held flag. When the
+repeat timer expires or TEST rises, the switch turns on, and isolation and reset are
+released one clock cycle later. A TEST entry from the locked state therefore shows TCODE
+on CODE about ten CLK_BUCK cycles after TEST rises. The core loses its state while it is
+off, which costs nothing, because a new search starts from code 7 and a test mode from
+TCODE.
 
 ## Drawn core
 
@@ -110,8 +120,8 @@ are listed in `signoff/pending` with their reasons.
 |---|---|---|---|
 | vout_codes_corners | within 12 mV of the code, 20 uA | +0.98 / +0.62 / +0.31 mV typical; +0.72 / +0.35 / +0.10 mV slow; +3.30 / +2.71 / +1.96 mV fast (codes 0, 4, 7) | met |
 | vout_codes_typical | within 12 mV, all eight codes | +0.31 to +1.06 mV | met |
-| efficiency | 70 % or more at 10 uW | 81.89 % typical, 81.37 % slow, 78.08 % fast (low-side code 2 at each) | met |
-| efficiency_typical_stretch | 80 % at typical | 81.89 % | met |
+| efficiency | 70 % or more at 10 uW, logic counted | 80.94 % typical, 80.80 % slow, 71.99 % fast (low-side code 2 at each; `signoff sim` of the efficiency bench at each corner) | met |
+| efficiency_typical_stretch | 80 % at typical | 80.94 % | met |
 | epulse_step | 3 % or less at VIN 1.5 V | 1.96 % typical, 1.45 % slow, 2.35 % fast | met |
 | comparator_offset | sigma 4 mV or less | 1.98 to 2.04 mV typical, 1.84 to 1.88 mV slow, 2.27 to 2.51 mV fast, 30 samples at 0.44, 0.51 and 0.58 V, reference from the dac cell, eight bisection steps (0.25 mV) | met |
 | shifter_yield | 39 of 40 | 40 of 40 at slow | met |
@@ -121,7 +131,7 @@ are listed in `signoff/pending` with their reasons.
 | system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | 91.6 / 135.6 / 44.6 us; +0.35 / -0.02 / +2.72 mV; 0 / 0 / +1 counts (102, 18 and 533 against 532 ring edges), typical / slow / fast, in 61.0 / 64.5 / 82.8 CPU-minutes | met |
 | search_typical | 460 to 560 mV | CI runs only the first 20 us. One whole run of `make search` at e984a7d locked at 500 mV, the load's minimum, at 259.0 us after six windows, in 195 CPU-minutes (`doc/search_typical.md`) | open, out of reach in CI |
 | model, logic and flow rows | | not built yet | open |
-| logic_idle_power (own) | 100 nW or less, locked and idle | 199.9 nW (124.1 nW of it leakage), OpenSTA on the Yosys netlist at typical with a pulse on one decision in ten | open, out of reach (`doc/failures/logic-idle-power.md`) |
+| logic_idle_power (own) | 100 nW or less, locked and idle | 102.4 nW (76.2 nW dynamic, 26.2 nW leakage) at typical with a pulse on one decision in ten (`signoff sim` of the logic_power bench) | open, out of reach (`doc/failures/logic-idle-power.md`) |
 | comparator_offset_mean (own) | within 2 mV at every corner | +0.41 to +0.49 mV typical, +0.66 to +0.88 mV slow, +0.06 to +0.41 mV fast | met |
 | replay_ls_stops (own) | no stop in 125 pulses at each code | every code runs its 125 pulses | met |
 | replay_cmp_stops, _unresolved, _decisions (own) | no stop, every decision resolved, 125 decisions at each code | no stop and no unresolved decision in 1000 decisions | met |
@@ -133,13 +143,18 @@ are listed in `signoff/pending` with their reasons.
 | stage_ls_turn_on (own) | LX -1 to 0.3 V at LS turn-on | -0.47 / -0.49 / -0.47 V | met |
 | stage_efficiency (own) | 80 % or more, one pulse | 83.8 / 81.8 / 83.0 % | met |
 | powerup_vout (own) | 100 mV or less | 5.8 / 5.3 / 5.7 mV | met |
+| switch_wake (own) | 500 ns or less into 6.2 pF | 2.5 ns at typical (`signoff sim`) | met at typical |
+| switch_resistance (own) | 150 ohm or less at 1 mA | 85.7 ohm at typical (`signoff sim`) | met at typical |
 
-The logic_power bench prints 12.6 uW while the same activity bench searches, which takes
-2,169 cycles there. Spread over a repeat interval of 2^16 pulses at 10 uW (0.66 s), that
-adds 42 nW, so the logic takes 242 nW on average. The efficiency bench meters no logic.
-With the 242 nW added to its input power, the efficiency at 10 uW is 80.30 % typical,
-79.80 % slow and 76.63 % fast (80.57, 80.07 and 76.88 % with the idle 200 nW alone). Both
-figures come from that rehearsal, the logic's from the typical Liberty at every corner.
+The efficiency row counts rovmep_ctrl on VDD at the corner of each run. Its post script
+adds the logic's leakage from ngspice operating points of the Yosys netlist on the kit's
+cell transistors with the run's models, its dynamic power from OpenSTA on the kit Liberty
+at the corner's supply, and the search's energy spread over the repeat interval of 2^16
+pulses at the run's pulse rate. The kit has no Liberty at the corners' temperatures, so
+its leakage tables are not used. The logic takes 145 nW at typical, 87 nW at slow and
+1.08 uW at fast, where the always-on part leaks 922 nW at ff and 70 C. The analog top
+alone reaches 81.89 %, 81.37 % and 78.08 % in the same runs
+(`doc/failures/efficiency-logic-power.md`).
 
 The dac bench also prints the VREF error at the earliest instant that the settling rule
 lets a window open after a code step: -2.19 mV after a step from code 3 to 7 and
