@@ -278,8 +278,8 @@ Runs named ``hL`` are ``signoff sim`` runs at typical with the configuration's o
        only the root gate sees CLK_BUCK and it passes only after pulse
        decisions, which the repeat timer counts, so the repeat interval is
        2^16 pulses. TEST wakes the gates directly. The CLK_DIG counter is gated
-       outside the handshake. The locked logic now reads 199.9 nW, still over
-       the own 100 nW limit, because the register set leaks 124 nW
+       outside the handshake. With the core power-gated (N18) the locked logic
+       reads 102.4 nW, still over the own 100 nW limit
        (``failures/logic-idle-power.md``).
      - Own row ``logic_idle_power`` (bench ``logic_power``, pending); Icarus
        test ``clock_gating_tb``.

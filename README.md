@@ -105,12 +105,9 @@ Each has zero DRC errors and an LVS match. The pictures are made by `make pictur
 ## Results
 
 These figures come from the run folders of a CI rehearsal (`bash .ci/run` on a clean
-clone of commit 27e3b98, 2026-12-21, 8 cores, empty HOME), except where a row names
+clone of commit c3b62a7, 2026-12-22, 8 cores, empty HOME), except where a row names
 another run. It exited 0 with SIGNOFF OPEN, and every row that failed is in
-`signoff/pending`. The tree now differs from that commit only in text and comments, and in
-two caps raised so that each is twice its bench's longest run there: the search bench's
-from 30 to 45 minutes (its run took 20.2) and the system bench's from 160 to 170 (82.8 at
-fast).
+`signoff/pending`. The tree now differs from that commit only in text.
 
 A bench that holds the comparator, the high-side one-shot or the level shifter simulates
 it from its extracted layout, and every other block from its schematic. Rows marked open
@@ -120,7 +117,7 @@ are listed in `signoff/pending` with their reasons.
 |---|---|---|---|
 | vout_codes_corners | within 12 mV of the code, 20 uA | +0.98 / +0.62 / +0.31 mV typical; +0.72 / +0.35 / +0.10 mV slow; +3.30 / +2.71 / +1.96 mV fast (codes 0, 4, 7) | met |
 | vout_codes_typical | within 12 mV, all eight codes | +0.31 to +1.06 mV | met |
-| efficiency | 70 % or more at 10 uW, logic counted | 80.94 % typical, 80.80 % slow, 71.99 % fast (low-side code 2 at each; `signoff sim` of the efficiency bench at each corner) | met |
+| efficiency | 70 % or more at 10 uW, logic counted | 80.94 % typical, 80.80 % slow, 71.99 % fast (low-side code 2 at each) | met |
 | efficiency_typical_stretch | 80 % at typical | 80.94 % | met |
 | epulse_step | 3 % or less at VIN 1.5 V | 1.96 % typical, 1.45 % slow, 2.35 % fast | met |
 | comparator_offset | sigma 4 mV or less | 1.98 to 2.04 mV typical, 1.84 to 1.88 mV slow, 2.27 to 2.51 mV fast, 30 samples at 0.44, 0.51 and 0.58 V, reference from the dac cell, eight bisection steps (0.25 mV) | met |
@@ -128,10 +125,10 @@ are listed in `signoff/pending` with their reasons.
 | ring_period_slow | above 1 us | 3.63 us | met |
 | quiescent | 350 nW or less | 255.6 nW | met |
 | load_mep | 480 to 540 mV | 500 mV | met |
-| system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | 91.6 / 135.6 / 44.6 us; +0.35 / -0.02 / +2.72 mV; 0 / 0 / +1 counts (102, 18 and 533 against 532 ring edges), typical / slow / fast, in 61.0 / 64.5 / 82.8 CPU-minutes | met |
+| system_startup, system_vout, system_count | 250 us, 12 mV, 2 counts | 91.6 / 135.6 / 44.6 us; +0.51 / -0.02 / +2.72 mV; 0 / 0 / +1 counts (96, 18 and 533 read against the ring edges), typical / slow / fast, in 22.2 / 23.9 / 32.2 CPU-minutes | met |
 | search_typical | 460 to 560 mV | CI runs only the first 20 us. One whole run of `make search` at e984a7d locked at 500 mV, the load's minimum, at 259.0 us after six windows, in 195 CPU-minutes (`doc/search_typical.md`) | open, out of reach in CI |
 | model, logic and flow rows | | not built yet | open |
-| logic_idle_power (own) | 100 nW or less, locked and idle | 102.4 nW (76.2 nW dynamic, 26.2 nW leakage) at typical with a pulse on one decision in ten (`signoff sim` of the logic_power bench) | open, out of reach (`doc/failures/logic-idle-power.md`) |
+| logic_idle_power (own) | 100 nW or less, locked and idle | 102.4 nW (76.2 nW dynamic, 26.2 nW leakage) at typical with a pulse on one decision in ten | open, out of reach (`doc/failures/logic-idle-power.md`) |
 | comparator_offset_mean (own) | within 2 mV at every corner | +0.41 to +0.49 mV typical, +0.66 to +0.88 mV slow, +0.06 to +0.41 mV fast | met |
 | replay_ls_stops (own) | no stop in 125 pulses at each code | every code runs its 125 pulses | met |
 | replay_cmp_stops, _unresolved, _decisions (own) | no stop, every decision resolved, 125 decisions at each code | no stop and no unresolved decision in 1000 decisions | met |
@@ -143,8 +140,8 @@ are listed in `signoff/pending` with their reasons.
 | stage_ls_turn_on (own) | LX -1 to 0.3 V at LS turn-on | -0.47 / -0.49 / -0.47 V | met |
 | stage_efficiency (own) | 80 % or more, one pulse | 83.8 / 81.8 / 83.0 % | met |
 | powerup_vout (own) | 100 mV or less | 5.8 / 5.3 / 5.7 mV | met |
-| switch_wake (own) | 500 ns or less into 6.2 pF | 2.5 ns at typical (`signoff sim`) | met at typical |
-| switch_resistance (own) | 150 ohm or less at 1 mA | 85.7 ohm at typical (`signoff sim`) | met at typical |
+| switch_wake (own) | 500 ns or less into 6.2 pF | 2.5 / 3.3 / 2.0 ns | met |
+| switch_resistance (own) | 150 ohm or less at 1 mA | 85.7 / 109.2 / 70.9 ohm | met |
 
 The efficiency row counts rovmep_ctrl on VDD at the corner of each run. Its post script
 adds the logic's leakage from ngspice operating points of the Yosys netlist on the kit's
@@ -173,16 +170,14 @@ opposite corners, and that case stands in `signoff/pending`.
 The closed-loop decks run with the configuration's options (gear, reltol 3e-4, chgtol
 1e-16); the system and search decks keep trtol at 7. CLK_BUCK and the replay trigger are
 repeating PWL sources, and no board capacitor sits on a pin node
-(`doc/failures/switch-edge-timestep.md`). The rehearsal took 116.7 minutes on 8 cores, with
-657.0 CPU-minutes in all (`doc/cpu_time.rst`), over the 90-minute aim. Its three system
-runs took 61.0, 64.5 and 82.8 minutes (typical, slow, fast) and could start only 32.5
-minutes in, once the rows ahead of them had started their runs, because signoff starts
-runs in the order of the rows and the locked limits list the system rows after the
-regulation, efficiency, epulse and offset rows. In the CI rehearsal of dda8224, gear with
-reltol 1e-3 and chgtol 3e-17 cut the system, replay and efficiency runs by about a third
-and the whole run to 86.0 minutes, but stopped four low-side replays and the slow
-efficiency and system runs in the low-side one-shot's detector, so the options stay
-(`doc/failures/charge-tolerance.md`).
+(`doc/failures/switch-edge-timestep.md`). The rehearsal took 43.5 minutes on 8 cores, with
+294.0 CPU-minutes in all (`doc/cpu_time.rst`), over the 30-minute aim. The locked limits
+now list the rows longest run first, so the three system runs (22.2, 23.9 and 32.2
+minutes) start first. CPU figures differ between machines by a factor of two or more, so
+compare them as ratios within one rehearsal. In the CI rehearsal of dda8224, gear with
+reltol 1e-3 and chgtol 3e-17 cut the system, replay and efficiency runs by about a third,
+but stopped four low-side replays and the slow efficiency and system runs in the low-side
+one-shot's detector, so the options stay (`doc/failures/charge-tolerance.md`).
 
 ## Commands
 

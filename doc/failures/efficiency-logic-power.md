@@ -45,6 +45,7 @@ typical). Locked and idle, the core is off and VDD_CORE sits at 3 mV.
 | 1 | every cell on VDD | 4.48 uW | 57.9 %, from the analog top's 78.08 % |
 | 2 | core behind the switch | 1.08 uW (922 nW leakage) | 71.99 % |
 
-Attempt 2 was measured by `signoff sim signoff/rovmep.toml efficiency --corner fast`
-with its post script rerun by hand in that run folder. The same bench at typical reads
-80.94 % (145 nW of logic).
+Attempt 2 was first measured by `signoff sim signoff/rovmep.toml efficiency --corner fast`,
+and the CI rehearsal of c3b62a7 read the same figures: 80.94 % at typical (145 nW of
+logic), 80.80 % at slow (87 nW) and 71.99 % at fast (1.08 uW). The margin at fast is two
+points, and the always-on part's 27 flip-flops take about 520 nW of its 922 nW of leakage.
