@@ -49,3 +49,10 @@ Attempt 2 was first measured by `signoff sim signoff/rovmep.toml efficiency --co
 and the CI rehearsal of c3b62a7 read the same figures: 80.94 % at typical (145 nW of
 logic), 80.80 % at slow (87 nW) and 71.99 % at fast (1.08 uW). The margin at fast is two
 points, and the always-on part's 27 flip-flops take about 520 nW of its 922 nW of leakage.
+
+The switch bench (`benches/power_switch.sp`) turns the header on into 6.2 pF, the supply
+capacitance of the whole synthesised logic, and loads it with 1 mA: 2.0 to 3.3 ns to
+wake and 71 to 109 ohm over the corners. The core's own cells were not simulated on
+transistors behind the switch while they count, so the supply droop at a CLK_DIG edge is
+an estimate (about 0.8 pC an edge into the core's capacitance, recovered within 1 ns),
+not a run.
