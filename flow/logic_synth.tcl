@@ -2,8 +2,9 @@
 #
 # Run from the project's root as
 #   yosys -p "tcl flow/logic_synth.tcl LIBERTY OUTPUT_FOLDER RTL_FILE..."
-# It writes rovmep_ctrl.v (sg13g2_stdcell netlist of rovmep_ctrl, rovmep_core and the
-# switch's empty module) and stat.json into OUTPUT_FOLDER.
+# It writes rovmep_ctrl.v (sg13g2_stdcell netlist of rovmep_ctrl and rovmep_core, with the
+# switch as an instance of a black box that the netlist does not define) and stat.json
+# into OUTPUT_FOLDER.
 
 yosys -import
 
