@@ -47,12 +47,12 @@ and shifts the plain count out.
 | VDD | supply | 1.08 to 1.32 V | control and logic rail |
 | VSS | ground | 0 V | |
 | VREF06 | input | 0.6 V | reference from the platform, feeds the DAC string only |
-| LX | output | -0.7 V to VIN + 0.7 V | switch node to the external coil |
+| LX | output | up to VIN + 0.7 V; falls below -0.7 V while the low-side body diode conducts, cold and at high VIN | switch node to the external coil |
 | VOUT | input | 0 to 0.6 V | sense input, supply of the ring and of the shifter's input side |
 | RING_OUT | output | VOUT | gated measurement clock of the replica ring; it runs only while RING_EN is high |
 | CLK_BUCK | input | VDD | 1 MHz comparator and logic clock; held low, no pulse can fire |
 | RST_N | input | VDD | asynchronous reset of both clock domains, released synchronously |
-| LS_CODE[2:0] | input | VDD | low-side on-time; also picks the search's pulse-energy scale, so set the tracking code for VIN; static |
+| LS_CODE[2:0] | input | VDD | low-side on-time; also picks the search's pulse-energy scale, so normal mode needs the tracking code for VIN: 0 at 1.5 V, 1 at 1.8 V, 2 at 2.1 V, 3 at 2.4 V and above (the longest code whose T_LS stays within T_HS (VIN - 0.58)/0.58, which steps at 1.74, 2.03 and 2.32 V); static |
 | TEST | input | VDD | freezes the search and forces TCODE |
 | TCODE[2:0] | input | VDD | code forced in test mode, taken once stable for two cycles |
 | WIN4 | input | VDD | window of 4 pulses instead of 32, latched when a window opens |
@@ -60,6 +60,13 @@ and shifts the plain count out.
 | SDO | output | VDD | serial count |
 | LOCK | output | VDD | normal mode: search settled; test mode: a count is captured for the present code and WIN4 and not yet shifted |
 | CODE[2:0] | output | VDD | code in use; code n sets 440 + 20 n mV |
+
+## Operation
+
+The comparator fires at most once a CLK_BUCK cycle and each pulse carries a fixed energy,
+so the largest load is 1 MHz times the pulse energy: at VIN 1.5 V and 580 mV the
+pulse-energy table (`rtl/rovmep_energy_table.sv`, typical) gives 61.2 pJ into VOUT, which
+is 61 uW or about 105 uA, and a core that draws more falls out of regulation at low VIN.
 
 RING_OUT runs only around a measurement window, from the last of the four settling pulses
 before the window until its count is captured, so the core must have its own continuous
@@ -117,9 +124,9 @@ are listed in `signoff/pending` with their reasons.
 |---|---|---|---|
 | vout_codes_corners | within 12 mV of the code, 20 uA | +0.98 / +0.62 / +0.31 mV typical; +0.72 / +0.35 / +0.10 mV slow; +3.30 / +2.71 / +1.96 mV fast (codes 0, 4, 7) | met |
 | vout_codes_typical | within 12 mV, all eight codes | +0.31 to +1.06 mV | met |
-| efficiency | 70 % or more at 10 uW, logic counted | 80.94 % typical, 80.80 % slow, 71.99 % fast (low-side code 2 at each) | met |
+| efficiency | 70 % or more at 10 uW, logic counted | 80.94 % typical, 80.80 % slow, 71.99 % fast, at LS_CODE 2 at each corner, not at the tracking code for 1.8 V (1) | met |
 | efficiency_typical_stretch | 80 % at typical | 80.94 % | met |
-| epulse_step | 3 % or less at VIN 1.5 V | 1.96 % typical, 1.45 % slow, 2.35 % fast | met |
+| epulse_step | 3 % or less at VIN 1.5 V | 1.96 % typical, 1.45 % slow, 2.35 % fast, at the tracking code (LS_CODE 0); with a longer low-side code the row fails | met |
 | comparator_offset | sigma 4 mV or less | 1.98 to 2.04 mV typical, 1.84 to 1.88 mV slow, 2.27 to 2.51 mV fast, 30 samples at 0.44, 0.51 and 0.58 V, reference from the dac cell, eight bisection steps (0.25 mV) | met |
 | shifter_yield | 39 of 40 | 40 of 40 at slow | met |
 | ring_period_slow | above 1 us | 3.63 us | met |
